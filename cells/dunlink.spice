@@ -1,0 +1,29 @@
+.subckt dunlink tank_p tank_n vddl vddh vss en code0 code1 code2 code3 data rx_data
+
+* RECEIVE PATH
+xbias en ibdet ibcomp ready enh enhb loop loop vddl vddh vss dunlink_bias
+xenvdet tank_p tank_n env ref ibdet ready enh enhb vddh vss dunlink_envdet
+xcomp env ref rx_data ibcomp en enhb vddl vddh vss dunlink_comp
+
+* UPLINK
+xdrv0 en data code0 g0 vddl vddh vss dunlink_lsdrv units=1
+xdrv1 en data code1 g1 vddl vddh vss dunlink_lsdrv units=2
+xdrv2 en data code2 g2 vddl vddh vss dunlink_lsdrv units=4
+xdrv3 en data code3 g3 vddl vddh vss dunlink_lsdrv units=8
+xbank tank_p tank_n g0 g1 g2 g3 vss dunlink_bank
+
+* WIRE LOADS
+* Estimates until the blocks are drawn: tank feeds 100 fF a side, gate lines 20 fF per unit driven, the rest 10 fF.
+cwire_tank_p tank_p vss 100f
+cwire_tank_n tank_n vss 100f
+cwire_g0 g0 vss 20f
+cwire_g1 g1 vss 40f
+cwire_g2 g2 vss 80f
+cwire_g3 g3 vss 160f
+cwire_env env vss 10f
+cwire_ref ref vss 10f
+cwire_ibdet ibdet vss 10f
+cwire_ibcomp ibcomp vss 10f
+cwire_ready ready vss 10f
+cwire_rx rx_data vss 10f
+.ends dunlink
