@@ -1,4 +1,41 @@
-.subckt dunlink_comp inp inn out vddh vss
-xm1 out inp vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2 out inp vddh vddh sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends
+.subckt dunlink_comp inp inn out ibias en enhb vddl vddh vss
+
+* BIAS
+xmbias ibias ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.6 uA/um, VSG 0.94 V, tt
+xmtail_a tail ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two copies, 2.4 uA
+xmtail_b tail ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* INPUT PAIR
+xmin_p side_p inp tail tail sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 0.075 uA/um, gm/ID 14, sigma(VT) 0.8 mV
+xmin_n side_n inn tail tail sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* HYSTERETIC LOAD
+xmdio_p side_p side_p vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.6 uA/um, gm/ID 7.4, short for speed
+xmdio_n side_n side_n vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcross_p side_p side_n vss vss sg13_hv_nmos w=1.08u l=4u ng=1 as=0.367p ad=0.367p ps=2.84u pd=2.84u $ 1.08 times the diode for 10 mV of hysteresis
+xmcross_n side_n side_p vss vss sg13_hv_nmos w=1.08u l=4u ng=1 as=0.367p ad=0.367p ps=2.84u pd=2.84u
+
+* SECOND STAGE
+xmpull_n decide side_p vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies of the diodes
+xmturn_n turn side_n vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmturn_p turn turn vddh vddh sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, its offset is past the latch
+xmpull_p decide turn vddh vddh sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* POWER-DOWN PULLS
+xmenh_p enh enhb vddh vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum at the rated lengths
+xmenh_n enh enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmoff_bias ibias enh vddh vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmoff_turn turn enh vddh vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmoff_tail tail enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmoff_decide decide enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* VDDL OUTPUT
+* decide swings to VDDH, so every gate here has the rated hv lengths.
+xmnand_pa outb decide vddl vddl sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ hv for low leakage at 85 C
+xmnand_pb outb en vddl vddl sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnand_na outb decide mid vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnand_nb mid en vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmout_p out outb vddl vddl sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS for 1.08 V
+xmout_n out outb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends dunlink_comp

@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIG := signoff/dunlink.toml
+
+.PHONY: all sim test unit signoff gmid stimulus link clean
+
+all: unit
+
+# Main job: the whole exchange at the typical corner
+sim: stimulus
+	signoff sim $(CONFIG) system --corner tt
+
+# Whole of CI
+test:
+	bash .ci/run
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: stimulus
+	signoff run $(CONFIG)
+
+gmid:
+	$(PYTHON) tools/gmid.py
+
+stimulus: benches/frames.inc
+
+benches/frames.inc: benches/manchester.py
+	$(PYTHON) benches/manchester.py --stimulus $@
+
+link:
+	$(PYTHON) tools/link.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+dunlink downlink: ASK word at k = 0.04 from power-down
+.include $ROOT/cells/dunlink.spice
+.include $ROOT/benches/link.inc
+.include $ROOT/benches/frames.inc
+
+.param k = 0.04
+.param ten = 2u
+.param tdown = {ten + 10u}
+.param tup = 1
+.param tstop = {tdown + 31 * 4u + 1u}
+
+* READER
+* Open-circuit source peak per volt of tank at k = 0.04, from the link equations (tools/link.py)
+breader drive 0 v = 0.7078 * {tank_vpk} * v(askframe) * sin(2 * pi * 13.56meg * time)
+
+* SUPPLIES
+vsupl vddl_s 0 {vdd}
+rsupl vddl_s vddl 1
+vsuph vddh_s 0 {vddh}
+rsuph vddh_s vddh 1
+
+* PINS
+ven en_s 0 pwl(0 0 {ten} 0 {ten + 5n} {vdd})
+ren en_s en 1k
+rcode0 code0 0 1k
+rcode1 code1 0 1k
+rcode2 code2 0 1k
+rcode3 code3 0 1k
+rdata data 0 1k
+xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
+crx rx 0 50f
+
+.tran 2.5n {tstop} 0 2.5n
+
+.csparam tdown = {tdown}
+.csparam tquiet = {tdown - 3u}
+
+.control
+save v(rx) v(xdut.env) v(xdut.ref) v(tank_p) v(tank_n)
+run
+let tankd = v(tank_p) - v(tank_n)
+meas tran tank_max max tankd from=$&tquiet to=$&tdown
+echo "tank_measured_vpk = $&tank_max"
+let rx = v(rx)
+let env = v(xdut.env)
+let ref = v(xdut.ref)
+set wr_singlescale
+set wr_vecnames
+wrdata downlink.txt rx env ref
+.endc
+.end

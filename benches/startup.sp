@@ -1,0 +1,54 @@
+dunlink startup: enable to a settled reference and a resolving receiver
+* The receive path of the top, wired with sense sources in its bias lines. The tank carries a
+* 1 V carrier keyed by 20% every 0.5 us, the smallest step the receiver must slice, from before en.
+
+.param tank_vpk = 1
+.param ten = 1u
+.param tphase = 0
+.param tstop = {ten + 8u}
+
+* TANK
+vmod mod 0 pulse(0.8 1 {tphase} 10n 10n 490n 1u)
+btank_p src_p 0 v = {tank_vpk / 2} * v(mod) * sin(2 * pi * 13.56meg * time)
+btank_n src_n 0 v = {-tank_vpk / 2} * v(mod) * sin(2 * pi * 13.56meg * time)
+rtank_p src_p tank_p 100
+rtank_n src_n tank_n 100
+rload_p tank_p 0 1089
+rload_n tank_n 0 1089
+
+* SUPPLIES
+vsupl vddl 0 {vdd}
+vsuph vddh 0 {vddh}
+
+* RECEIVE PATH
+ven en_s 0 pwl(0 0 {ten} 0 {ten + 5n} {vdd})
+ren en_s en 1k
+xbias en ibdet_s ibcomp_s ready enh enhb loop loop vddl vddh 0 dunlink_bias
+vsense_det ibdet_s ibdet 0
+vsense_comp ibcomp ibcomp_s 0
+xenvdet tank_p tank_n env ref ibdet ready enh enhb vddh 0 dunlink_envdet
+xcomp env ref rx ibcomp en enhb vddl vddh 0 dunlink_comp
+crx rx 0 50f
+
+.tran 2.5n {tstop} 0 2.5n
+
+.control
+save v(mod) v(rx) i(vsense_comp) i(vsense_det) v(ready)
+set wr_singlescale
+set wr_vecnames
+run
+let iref = i(vsense_comp)
+let idet = i(vsense_det)
+let rx = v(rx)
+let mod = v(mod)
+wrdata startup_rise.txt iref idet rx mod
+alterparam tphase = 0.5u
+reset
+run
+let iref = i(vsense_comp)
+let idet = i(vsense_det)
+let rx = v(rx)
+let mod = v(mod)
+wrdata startup_fall.txt iref idet rx mod
+.endc
+.end

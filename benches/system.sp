@@ -1,0 +1,62 @@
+dunlink system: downlink word then uplink word at k = 0.17, from power-down
+.include $ROOT/cells/dunlink.spice
+.include $ROOT/benches/link.inc
+.include $ROOT/benches/frames.inc
+
+.param tank_amplitude = 2
+.param k = 0.17
+* Open-circuit source peak per volt of tank at k = 0.17, from the link equations (tools/link.py)
+.param vsource = {0.3303 * tank_amplitude}
+.param ten = 2u
+.param tdown = {ten + 10u}
+.param tup = 140u
+.param tstop = {tup + 16 * 4u + 1u}
+
+* READER
+breader drive 0 v = {vsource} * v(askframe) * sin(2 * pi * 13.56meg * time)
+
+* SUPPLIES
+vsupl vddl_s 0 {vdd}
+rsupl vddl_s vddl 1
+vsuph vddh_s 0 {vddh}
+rsuph vddh_s vddh 1
+
+* PINS
+* Code 8 is held on the code pins, and the uplink word arrives on data.
+ven en_s 0 pwl(0 0 {ten} 0 {ten + 5n} {vdd})
+ren en_s en 1k
+vcode3 code3_s 0 {vdd}
+rcode3 code3_s code3 1k
+rcode0 code0 0 1k
+rcode1 code1 0 1k
+rcode2 code2 0 1k
+rdata dataframe data 1k
+xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
+crx rx 0 50f
+
+* Gear damps the two resonators numerically and reads the uplink step about 2.7 points high at
+* 2.5 ns steps. The trapezoidal rule at 1 ns reads it within 0.3 point of a 0.1 ns run.
+.options method=trap
+.tran 1n {tstop} 0 1n
+
+.csparam tdown = {tdown}
+.csparam tquiet = {tdown - 3u}
+
+.control
+save v(rx) v(xdut.env) v(xdut.ref) v(tank_p) v(tank_n) i(vprim) v(xdut.g3)
+run
+let tankd = v(tank_p) - v(tank_n)
+meas tran tank_max max tankd from=$&tquiet to=$&tdown
+echo "tank_measured_vpk = $&tank_max"
+meas tran gate_max max v(xdut.g3)
+echo "hv_vgs_max_v = $&gate_max"
+let rx = v(rx)
+let env = v(xdut.env)
+let ref = v(xdut.ref)
+let iprim = i(vprim)
+set wr_singlescale
+set wr_vecnames
+wrdata downlink.txt rx env ref
+wrdata uplink.txt iprim
+.endc
+.end

@@ -1,0 +1,157 @@
+dunlink uplink: code 0, code 8 and code 15 opened at both tank phases, k = 0.17
+.include $ROOT/cells/dunlink.spice
+.include $ROOT/benches/link.inc
+
+.param tank_vpk = 3
+.param k = 0.17
+* Open-circuit source peak per volt of tank at k = 0.17, from the link equations (tools/link.py)
+.param vsource = {0.3303 * tank_vpk}
+.param period = {1 / 13.56meg}
+.param tavg = {27 * period} $ whole carrier cycles
+.param ten = 0.2u
+.param tcode8 = 3u
+.param tcode15 = 6u
+.param topen_neg = 7.5u
+.param tclose = {topen_neg + 1.5u}
+.param topen_pos = {topen_neg + 3u}
+.param tstop = {topen_pos + 1.5u}
+.param tedge = 5n
+.csparam period = {period}
+.param tavg_cs = {tavg}
+.csparam tavg = {tavg_cs}
+.csparam tcode8 = {tcode8}
+.csparam tcode15 = {tcode15}
+.csparam topen_neg = {topen_neg}
+.csparam topen_pos = {topen_pos}
+.csparam tclose = {tclose}
+.csparam tstop = {tstop}
+.csparam vddh_cs = {vddh}
+
+* READER
+vreader drive 0 sin(0 {vsource} 13.56meg)
+
+* SUPPLIES
+vsupl vddl_s 0 {vdd}
+rsupl vddl_s vddl 1
+vsuph vddh_s 0 {vddh}
+rsuph vddh_s vddh 1
+
+* PINS
+ven en_s 0 pwl(0 0 {ten} 0 {ten + tedge} {vdd})
+ren en_s en 1k
+vdata data_s 0 pwl(0 {vdd} {topen_neg} {vdd} {topen_neg + tedge} 0 {tclose} 0 {tclose + tedge} {vdd}
++ {topen_pos} {vdd} {topen_pos + tedge} 0)
+rdata data_s data 1k
+vcode3 code3_s 0 pwl(0 0 {tcode8} 0 {tcode8 + tedge} {vdd})
+rcode3 code3_s code3 1k
+vcode_low code_low_s 0 pwl(0 0 {tcode15} 0 {tcode15 + tedge} {vdd})
+rcode0 code_low_s code0 1k
+rcode1 code_low_s code1 1k
+rcode2 code_low_s code2 1k
+xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
+crx rx 0 50f
+
+* Gear at 2.5 ns steps adds enough numerical loss to the two Q = 90 resonators to read the code-8
+* step 2.7 points high on the bare link, and 0.25 ns brings that error under 0.1 point.
+.tran 0.25n {tstop} 0 0.25n
+
+.control
+save v(tank_p) v(tank_n) v(prim) i(vprim) v(vddh)
+foreach bit 0 1 2 3
+  save v(xdut.g{$bit}) v(xdut.xdrv{$bit}.drive1) v(xdut.xdrv{$bit}.drive2)
+  foreach j 0 1 2 3 4 5 6 7
+    let unit = $j
+    if unit lt 2^$bit
+      save v(xdut.xbank.xbit{$bit}_{$j}.drain_p) v(xdut.xbank.xbit{$bit}_{$j}.drain_n)
+    end
+  end
+end
+let half = vddh_cs / 2
+
+* PILOT RUN
+* The delay from data to the gate mid-edge and the code-15 tank phase move with the corner, so a
+* short pilot run measures both and the two openings are then placed on the tank_p peaks.
+let tpilot = topen_neg + 0.8u
+tran 1n $&tpilot 0 1n
+let tfrom = topen_neg - 2 * period
+let tto = topen_neg - period
+meas tran pilot_neg min_at v(tank_p) from=$&tfrom to=$&tto >> measures.txt
+meas tran pilot_pos max_at v(tank_p) from=$&tfrom to=$&tto >> measures.txt
+meas tran pilot_mid when v(xdut.g3)=$&half fall=1 from=$&topen_neg >> measures.txt
+let delay = pilot_mid - topen_neg
+let cycles_neg = floor((topen_neg + delay - pilot_neg) / period + 0.5)
+let cycles_pos = floor((topen_pos + delay - pilot_pos) / period + 0.5)
+let open_neg = pilot_neg + cycles_neg * period - delay
+let open_pos = pilot_pos + cycles_pos * period - delay
+alterparam topen_neg = $&open_neg
+alterparam topen_pos = $&open_pos
+reset
+
+* FULL RUN
+run
+let tfrom = tcode8 - tavg
+meas tran irms_code0 rms i(vprim) from=$&tfrom to=$&tcode8 >> measures.txt
+let power_in = v(prim) * i(vprim)
+let power_load = (v(tank_p)^2 + v(tank_n)^2) / 1089
+let tank = v(tank_p) - v(tank_n)
+meas tran pprim avg power_in from=$&tfrom to=$&tcode8 >> measures.txt
+meas tran pload avg power_load from=$&tfrom to=$&tcode8 >> measures.txt
+meas tran tank_max max tank from=$&tfrom to=$&tcode8 >> measures.txt
+let tfrom = tcode15 - tavg
+meas tran irms_code8 rms i(vprim) from=$&tfrom to=$&tcode15 >> measures.txt
+let step_pct = 100 * (irms_code8 / irms_code0 - 1)
+let efficiency_pct = 100 * pload / pprim
+
+* Gate mid-edges against the tank_p peaks
+meas tran mid_neg when v(xdut.g3)=$&half fall=1 from=$&topen_neg >> measures.txt
+meas tran mid_pos when v(xdut.g3)=$&half fall=1 from=$&topen_pos >> measures.txt
+let tfrom = mid_neg - period / 2
+let tto = mid_neg + period / 2
+meas tran peak_neg min_at v(tank_p) from=$&tfrom to=$&tto >> measures.txt
+let tfrom = mid_pos - period / 2
+let tto = mid_pos + period / 2
+meas tran peak_pos max_at v(tank_p) from=$&tfrom to=$&tto >> measures.txt
+let misalign_ns = 1e9 * (abs(mid_neg - peak_neg) + abs(mid_pos - peak_pos))
+
+* Open drains, switch voltages and last driver stages
+let open = ((time ge topen_neg) and (time le tclose)) or (time ge topen_pos)
+let off_drain_max_v = 0
+let hv_vgs_max_v = 0
+foreach bit 0 1 2 3
+  let gate = v(xdut.g{$bit})
+  let drive1 = v(xdut.xdrv{$bit}.drive1)
+  let stress = vecmax(abs(gate))
+  let peak = vecmax(abs(drive1))
+  let stress = (peak gt stress) * peak + (peak le stress) * stress
+  let peak = vecmax(abs(v(vddh) - drive1))
+  let stress = (peak gt stress) * peak + (peak le stress) * stress
+  let peak = vecmax(abs(drive1 - v(xdut.xdrv{$bit}.drive2)))
+  let stress = (peak gt stress) * peak + (peak le stress) * stress
+  foreach j 0 1 2 3 4 5 6 7
+    let unit = $j
+    if unit lt 2^$bit
+      foreach side p n
+        let drain = v(xdut.xbank.xbit{$bit}_{$j}.drain_$side)
+        let peak = vecmax(drain * open)
+        let off_drain_max_v = (peak gt off_drain_max_v) * peak + (peak le off_drain_max_v) * off_drain_max_v
+        let peak = vecmax(abs(gate - drain))
+        let stress = (peak gt stress) * peak + (peak le stress) * stress
+      end
+    end
+  end
+  let hv_vgs_max_v = (stress gt hv_vgs_max_v) * stress + (stress le hv_vgs_max_v) * hv_vgs_max_v
+end
+
+* A missed alignment voids the opening figures
+if misalign_ns gt 10
+  echo "openings missed the tank_p peaks by $&misalign_ns ns"
+  let off_drain_max_v = 99
+end
+
+echo "tank_vpk = $&tank_max"
+echo "step_pct = $&step_pct"
+echo "efficiency_pct = $&efficiency_pct"
+echo "off_drain_max_v = $&off_drain_max_v"
+echo "hv_vgs_max_v = $&hv_vgs_max_v"
+.endc
+.end
