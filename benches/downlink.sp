@@ -30,7 +30,10 @@ rdata data 0 1k
 xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
 crx rx 0 50f
 
-.tran 2.5n {tstop} 0 2.5n
+* Gear damps the two resonators numerically and would shorten the link's response, so the
+* trapezoidal rule is used at 1 ns steps.
+.options method=trap
+.tran 1n {tstop} 0 1n
 
 .csparam tdown = {tdown}
 .csparam tquiet = {tdown - 3u}
@@ -44,8 +47,9 @@ echo "tank_measured_vpk = $&tank_max"
 let rx = v(rx)
 let env = v(xdut.env)
 let ref = v(xdut.ref)
+let tank = tankd
 set wr_singlescale
 set wr_vecnames
-wrdata downlink.txt rx env ref
+wrdata downlink.txt rx env ref tank
 .endc
 .end

@@ -1,5 +1,5 @@
 * 13.56 MHz link: two 4.4 uH coils, Q = 90, series-tuned primary, parallel-tuned secondary
-* Needs .param k and c2, a source between node drive and ground, and the dunlink tank pins.
+* Needs .param k, a source between node drive and ground, and the dunlink tank pins.
 
 * PRIMARY
 rsource drive prim 50

@@ -156,6 +156,46 @@ def find_start(edge_list):
     return None
 
 
+def median(values):
+    return sorted(values)[len(values) // 2]
+
+
+def envelope(times, values, start, end):
+    """Peak of |v| over each half carrier cycle from start to end, as (time, peak) pairs."""
+    half = 0.5 / CARRIER_HZ
+    peaks, best = [], None
+    index = 0
+    for t, v in zip(times, values):
+        if t < start:
+            continue
+        if t > end:
+            break
+        if t >= start + (index + 1) * half:
+            if best is not None:
+                peaks.append(best)
+            index = int((t - start) / half)
+            best = None
+        if best is None or abs(v) > best[1]:
+            best = (t, abs(v))
+    if len(peaks) < 2 * (end - start) * CARRIER_HZ - 2:
+        raise FrameError(f"too few points for the tank envelope near t = {start * 1e6:.2f} us")
+    return peaks
+
+
+def tank_edge(times, tank, nominal):
+    """Time at which the tank envelope passes halfway up the start bit's rising step."""
+    peaks = envelope(times, tank, nominal - 1e-6, nominal + 1.5e-6)
+    low = median([p for t, p in peaks if t < nominal])
+    high = median([p for t, p in peaks if t > nominal + 1e-6])
+    if high < low * (1 + (1 / ASK_LOW - 1) / 2):
+        raise FrameError("the tank envelope shows no rising step at the start bit")
+    middle = (low + high) / 2
+    for (t0, p0), (t1, p1) in zip(peaks, peaks[1:]):
+        if t0 >= nominal - 0.1e-6 and p0 < middle <= p1:
+            return t0 + (t1 - t0) * (middle - p0) / (p1 - p0)
+    raise FrameError("the tank envelope does not cross the middle of the start-bit step")
+
+
 def decode_downlink(data, t_frame, vdd, word=WORD):
     times, rx = data["time"], data["rx"]
     expected = word_bits(word)
@@ -163,8 +203,11 @@ def decode_downlink(data, t_frame, vdd, word=WORD):
     start = find_start(edges(times, rx, vdd / 2))
     result = {"downlink_errors": WORD_BITS}
     if start is not None:
-        latency = start - nominal
+        # The receiver's latency runs from its own input, the tank, so the link's response is not
+        # charged to it. The delay behind the reader's edge is printed as well.
+        latency = start - tank_edge(times, data["tank"], nominal)
         result["latency_us"] = latency * 1e6
+        result["reader_latency_us"] = (start - nominal) * 1e6
         if 0 <= latency <= LATENCY_MAX:
             errors = 0
             for k, bit in enumerate(expected):
@@ -223,7 +266,7 @@ def decode_uplink(data, t_frame, word=WORD):
 def post(run_dir, t_down, t_up, vdd):
     figures = {}
     if t_down is not None:
-        data = read_waveform(Path(run_dir) / "downlink.txt", ["rx", "env", "ref"])
+        data = read_waveform(Path(run_dir) / "downlink.txt", ["rx", "env", "ref", "tank"])
         figures.update(decode_downlink(data, t_down, vdd))
     if t_up is not None:
         data = read_waveform(Path(run_dir) / "uplink.txt", ["iprim"])

@@ -36,18 +36,23 @@ def excursions(times, keying):
 
 
 def output_resolves(times, rx, keying, vdd):
-    """Time of the output edge that answers the first excursion from which every excursion is followed."""
+    """When the output first shows an excursion from which on every excursion is followed."""
     steps = [(t, high) for t, high in excursions(times, keying) if t + FOLLOW_TIME <= times[-1]]
     if len(steps) < 4:
         raise FrameError("too few input steps in the run")
-    # An excursion counts only where the output changes state, not where it already sat at the right level.
-    followed = [(value_at(times, rx, t) > vdd / 2) != high and (value_at(times, rx, t + FOLLOW_TIME) > vdd / 2) == high
-                for t, high in steps]
+    followed = [(value_at(times, rx, t + FOLLOW_TIME) > vdd / 2) == high for t, high in steps]
     first = len(steps)
     while first > 0 and followed[first - 1]:
         first -= 1
     if first > len(steps) - 3:
         raise FrameError("the output does not follow the last input steps")
+    # Excursions alternate in polarity, so a run of followed ones shows the output moving both ways.
+    # The run is counted from its first excursion that moves the output, since one that finds the
+    # output already at its level shows nothing.
+    while first < len(steps) and (value_at(times, rx, steps[first][0]) > vdd / 2) == steps[first][1]:
+        first += 1
+    if first > len(steps) - 3:
+        raise FrameError("the output does not move with the last input steps")
     step_time, high = steps[first]
     for t, level in edges(times, rx, vdd / 2):
         if t >= step_time and level == high:

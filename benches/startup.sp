@@ -1,6 +1,8 @@
 dunlink startup: enable to a settled reference and a resolving receiver
-* The receive path of the top, wired with sense sources in its bias lines. The tank carries a
-* 1 V carrier keyed by 20% every 0.5 us, the smallest step the receiver must slice, from before en.
+* The receive path of the top, wired with sense sources in its bias lines. From before en the 1 V
+* carrier idles for 0.5 us, dips by 20% for 0.5 us, idles again and rises by 20%, over and over.
+* Until ready, ref follows env, so only excursions from the idle level can show the comparator
+* resolving a step in both polarities once the reference is released.
 
 .param tank_vpk = 1
 .param ten = 1u
@@ -8,7 +10,9 @@ dunlink startup: enable to a settled reference and a resolving receiver
 .param tstop = {ten + 8u}
 
 * TANK
-vmod mod 0 pulse(0.8 1 {tphase} 10n 10n 490n 1u)
+vdip dip 0 pulse(0 0.2 {tphase + 0.5u} 10n 10n 490n 2u)
+vrise rise 0 pulse(0 0.2 {tphase + 1.5u} 10n 10n 490n 2u)
+bmod mod 0 v = 1 - v(dip) + v(rise)
 btank_p src_p 0 v = {tank_vpk / 2} * v(mod) * sin(2 * pi * 13.56meg * time)
 btank_n src_n 0 v = {-tank_vpk / 2} * v(mod) * sin(2 * pi * 13.56meg * time)
 rtank_p src_p tank_p 100
@@ -42,7 +46,7 @@ let idet = i(vsense_det)
 let rx = v(rx)
 let mod = v(mod)
 wrdata startup_rise.txt iref idet rx mod
-alterparam tphase = 0.5u
+alterparam tphase = 1u
 reset
 run
 let iref = i(vsense_comp)

@@ -43,20 +43,48 @@ crx rx 0 50f
 .csparam tquiet = {tdown - 3u}
 
 .control
-save v(rx) v(xdut.env) v(xdut.ref) v(tank_p) v(tank_n) i(vprim) v(xdut.g3)
+save v(rx) v(xdut.env) v(xdut.ref) v(tank_p) v(tank_n) i(vprim) v(vddh)
+foreach bit 0 1 2 3
+  save v(xdut.g{$bit}) v(xdut.xdrv{$bit}.drive1) v(xdut.xdrv{$bit}.drive2)
+  foreach j 0 1 2 3 4 5 6 7
+    let unit = $j
+    if unit lt 2^$bit
+      save v(xdut.xbank.xbit{$bit}_{$j}.drain_p) v(xdut.xbank.xbit{$bit}_{$j}.drain_n)
+    end
+  end
+end
 run
 let tankd = v(tank_p) - v(tank_n)
 meas tran tank_max max tankd from=$&tquiet to=$&tdown
 echo "tank_measured_vpk = $&tank_max"
-meas tran gate_max max v(xdut.g3)
-echo "hv_vgs_max_v = $&gate_max"
+
+* Switch gate-source and gate-drain, and the last driver stages
+let hv_vgs_max_v = 0
+foreach bit 0 1 2 3
+  let gate = v(xdut.g{$bit})
+  let drive1 = v(xdut.xdrv{$bit}.drive1)
+  let stress = vecmax(abs(gate))
+  let stress = max(stress, vecmax(abs(drive1)))
+  let stress = max(stress, vecmax(abs(v(vddh) - drive1)))
+  let stress = max(stress, vecmax(abs(drive1 - v(xdut.xdrv{$bit}.drive2))))
+  foreach j 0 1 2 3 4 5 6 7
+    let unit = $j
+    if unit lt 2^$bit
+      let stress = max(stress, vecmax(abs(gate - v(xdut.xbank.xbit{$bit}_{$j}.drain_p))))
+      let stress = max(stress, vecmax(abs(gate - v(xdut.xbank.xbit{$bit}_{$j}.drain_n))))
+    end
+  end
+  let hv_vgs_max_v = max(hv_vgs_max_v, stress)
+end
+echo "hv_vgs_max_v = $&hv_vgs_max_v"
 let rx = v(rx)
 let env = v(xdut.env)
 let ref = v(xdut.ref)
+let tank = tankd
 let iprim = i(vprim)
 set wr_singlescale
 set wr_vecnames
-wrdata downlink.txt rx env ref
+wrdata downlink.txt rx env ref tank
 wrdata uplink.txt iprim
 .endc
 .end

@@ -11,22 +11,26 @@ import manchester as m  # noqa: E402
 
 VDD = 1.2
 T_FRAME = 12e-6
-STEP = 1e-8
+STEP = 2e-9
 
 
 def downlink_file(path, word=m.WORD, latency=0.3e-6, invert=False, idle_rx=None, first_edge=None,
-                  steps=None):
-    """Write rx, env and ref as the bench would: rx follows the frame after a latency."""
+                  steps=None, link_delay=0.25e-6):
+    """Write rx, env, ref and tank as the bench would: the tank follows the reader after the link's
+    delay, and rx follows the tank after a latency."""
     levels = m.halves(m.downlink_bits(word))
     half = m.BIT_TIME / 2
     end = T_FRAME + len(levels) * half + 2e-6
     steps = steps or {}
-    lines = ["time rx env ref"]
+    lines = ["time rx env ref tank"]
     t = 0.0
     while t <= end:
         index = math.floor((t - T_FRAME) / half)
         level = levels[index] if 0 <= index < len(levels) else 1
-        delayed = math.floor((t - latency - T_FRAME) / half)
+        at_tank = math.floor((t - link_delay - T_FRAME) / half)
+        carrier = (1 if (levels[at_tank] if 0 <= at_tank < len(levels) else 1) else m.ASK_LOW)
+        tank = carrier * math.sin(2 * math.pi * m.CARRIER_HZ * t)
+        delayed = math.floor((t - latency - link_delay - T_FRAME) / half)
         rx_level = levels[delayed] if 0 <= delayed < len(levels) else 1
         if invert:
             rx_level = 1 - rx_level
@@ -35,7 +39,7 @@ def downlink_file(path, word=m.WORD, latency=0.3e-6, invert=False, idle_rx=None,
         step = steps.get(index // 2 - m.PREAMBLE_BITS - 1, 0.05)
         env = 0.5 + (step if level else 0)
         ref = 0.5 + step / 2
-        lines.append(f"{t:.9e} {VDD * rx_level:.4f} {env:.6f} {ref:.6f}")
+        lines.append(f"{t:.9e} {VDD * rx_level:.4f} {env:.6f} {ref:.6f} {tank:.5f}")
         t += STEP
     path.write_text("\n".join(lines) + "\n")
 
@@ -61,7 +65,7 @@ def uplink_file(path, ratios=None, word=m.WORD):
 
 
 def decode(path):
-    return m.decode_downlink(m.read_waveform(path, ["rx", "env", "ref"]), T_FRAME, VDD)
+    return m.decode_downlink(m.read_waveform(path, ["rx", "env", "ref", "tank"]), T_FRAME, VDD)
 
 
 # DOWNLINK
@@ -71,7 +75,8 @@ def test_known_frame(tmp_path):
     downlink_file(path)
     result = decode(path)
     assert result["downlink_errors"] == 0
-    assert result["latency_us"] == pytest.approx(0.3, abs=0.02)
+    assert result["latency_us"] == pytest.approx(0.3, abs=0.03)
+    assert result["reader_latency_us"] == pytest.approx(0.55, abs=0.03)
     assert result["env_step_mv"] == pytest.approx(50, abs=0.5)
     assert result["margin_mv"] == pytest.approx(25, abs=0.5)
 
@@ -87,14 +92,22 @@ def test_latency_past_limit_fails(tmp_path):
     downlink_file(path, latency=0.7e-6)
     result = decode(path)
     assert result["downlink_errors"] == m.WORD_BITS
-    assert result["latency_us"] == pytest.approx(0.7, abs=0.02)
+    assert result["latency_us"] == pytest.approx(0.7, abs=0.03)
+
+
+def test_link_delay_is_not_charged(tmp_path):
+    path = tmp_path / "downlink.txt"
+    downlink_file(path, latency=0.3e-6, link_delay=0.6e-6)
+    result = decode(path)
+    assert result["downlink_errors"] == 0
+    assert result["latency_us"] == pytest.approx(0.3, abs=0.03)
 
 
 def test_word_starting_with_zero(tmp_path):
     path = tmp_path / "downlink.txt"
     word = 0x32E1
     downlink_file(path, word=word)
-    data = m.read_waveform(path, ["rx", "env", "ref"])
+    data = m.read_waveform(path, ["rx", "env", "ref", "tank"])
     assert m.decode_downlink(data, T_FRAME, VDD, word)["downlink_errors"] == 0
     assert m.decode_downlink(data, T_FRAME, VDD, m.WORD)["downlink_errors"] == 1
 
@@ -158,9 +171,9 @@ def test_missing_file_fails(tmp_path):
     assert "bit_errors" not in result.stdout
 
 
-@pytest.mark.parametrize("text", ["", "time rx env ref\n0 1.2 0.5\n", "time rx env ref\n0 1.2 0.5 x\n",
-                                  "time rx env\n0 1.2 0.5\n", "time rx env ref\n1e-6 0 0 0\n0 0 0 0\n",
-                                  "time rx env ref\n0 nan 0.5 0.5\n1e-6 0 0.5 0.5\n"])
+@pytest.mark.parametrize("text", ["", "time rx env ref tank\n0 1.2 0.5 0.5\n", "time rx env ref tank\n0 1.2 0.5 x 0\n",
+                                  "time rx env tank\n0 1.2 0.5 0\n", "time rx env ref tank\n1e-6 0 0 0 0\n0 0 0 0 0\n",
+                                  "time rx env ref tank\n0 nan 0.5 0.5 0\n1e-6 0 0.5 0.5 0\n"])
 def test_garbled_file_fails(tmp_path, text):
     (tmp_path / "downlink.txt").write_text(text)
     result = run_post(tmp_path, "--downlink", str(T_FRAME))
@@ -168,7 +181,7 @@ def test_garbled_file_fails(tmp_path, text):
 
 
 def test_short_waveform_fails(tmp_path):
-    (tmp_path / "downlink.txt").write_text("time rx env ref\n0 1.2 0.5 0.5\n1e-5 1.2 0.5 0.5\n")
+    (tmp_path / "downlink.txt").write_text("time rx env ref tank\n0 1.2 0.5 0.5 0\n1e-5 1.2 0.5 0.5 0\n")
     result = run_post(tmp_path, "--downlink", str(T_FRAME))
     assert result.returncode != 0
 
