@@ -263,6 +263,11 @@ def decode_uplink(data, t_frame, word=WORD):
 
 # POST-SCRIPT
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def post(run_dir, t_down, t_up, vdd):
     figures = {}
     if t_down is not None:
@@ -298,8 +303,7 @@ def main(argv=None):
     except FrameError as error:
         print(f"manchester: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

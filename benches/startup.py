@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from manchester import FrameError, edges, read_waveform, value_at
+from manchester import FrameError, edges, print_figures, read_waveform, value_at
 
 SETTLE_BAND = 0.02        # reference current within 2% of final
 FINAL_WINDOW = 0.5e-6     # the final current is the mean over the last 0.5 us
@@ -87,8 +87,7 @@ def main(argv=None):
     except FrameError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    for name, value in worst.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(worst)
     return 0
 
 

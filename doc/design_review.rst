@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
 corner. The table keeps each fault that held, the fix we built, and the bench and row that cover it.
 Rows R8 and R9 came from a second reading of the plan and were checked here by simulation or by test.
-"Now" gives the state of the covering rows in run A of the README, on the schematic at tt, ss_cold and ff_hot.
+"Now" gives the state of the covering rows in run B of the README, on the schematic at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`, sized from the gm/ID
 
 ## Results
 
-Every figure below is from run A (below), is taken on the schematic because no block is drawn yet, and gives the worst of tt, ss_cold and ff_hot. Rows that are not met stand in `signoff/pending` with their reason, together with the parts of the specification that are not built yet (the model, the drawn and extracted bank, the rule scripts, the datasheet and two planned faults).
+Every figure below is from run B (below), is taken on the schematic because no block is drawn yet, and gives the worst of tt, ss_cold and ff_hot. Rows that are not met stand in `signoff/pending` with their reason, together with the parts of the specification that are not built yet (the model, the drawn and extracted bank, the rule scripts, the datasheet and two planned faults).
 
 | row | figure | limit | worst (corner) | state |
 |---|---|---|---|---|
@@ -46,9 +46,9 @@ Every figure below is from run A (below), is taken on the schematic because no b
 | hv_gate_uplink (project) | uplink.hv_vgs_max_v | at most 3.6 V | 3.634 V (ff_hot) | pending, 34 mV over |
 | hv_gate_system (project) | system.hv_vgs_max_v | at most 3.6 V | 3.623 V (ff_hot) | pending, 23 mV over |
 | supply_gates_low (project) | supply.gate_max_v | at most 0.3 V on 5 samples | 0.106 V (tt) | met |
-| supply_bias_off (project) | supply.iddh_ua | at most 1 uA on 5 samples | 0.00028 uA (tt) | met once read as printed (see below) |
+| supply_bias_off (project) | supply.iddh_ua | at most 1 uA on 5 samples | 0.00028 uA (tt, sample 4) | met |
 
-Run A is `signoff run signoff/dunlink.toml` on commit c5e044c, which ended SIGNOFF FAIL on four rows: model_depth, the two hv gate rows and supply_bias_off. The last was refused only because 0.28 pA looked like a missing unit prefix, and the supply bench now declares that figure as printed. Every figure is from the schematic with estimated wire loads.
+Run B is `bash .ci/run` in a clean clone of commit 46355da, whose `signoff run signoff/dunlink.toml` ended SIGNOFF OPEN with three rows open: model_depth and the two hv gate rows. Every figure is from the schematic with estimated wire loads.
 
 ## Using it
 
@@ -57,7 +57,7 @@ make sim     # main job: the whole exchange (downlink word, then uplink word) at
 make test    # the whole of CI: installs, rebuilds the generated files, signs off and runs the unit tests
 ```
 
-`make test` runs `bash .ci/run`, which took CI_MINUTES minutes on 8 cores here. `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
+`make test` runs `bash .ci/run`, which took 34.5 minutes on 8 cores in run B, over the 30-minute aim. The 19 downlink runs (137 us of carrier each, at 1 ns steps) take 150 of its 185 CPU-minutes. `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
 
 The project needs:
 
