@@ -30,5 +30,12 @@ benches/frames.inc: benches/manchester.py
 link:
 	$(PYTHON) tools/link.py
 
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+# Own LU.b and wide-metal spacing on the drawn bank
+.PHONY: rules
+rules:
+	$(PYTHON_EXE) layout/rules.py build/gds/dunlink_bank.gds dunlink_bank
+
 clean:
 	rm -rf build
