@@ -32,3 +32,11 @@ link:
 
 clean:
 	rm -rf build
+
+# Drawn bank; the PNG needs KLayout's Python ($PYTHON_EXE)
+.PHONY: layout layout-png
+layout:
+	$(PYTHON) layout/dunlink_bank.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/dunlink_bank.gds doc/bank_layout.png

@@ -6,6 +6,8 @@
 * Drains are named here at the bank level so that the extracted bank keeps the same names.
 * The switches have L = 0.6 um, the shortest rated for a 3.3 V gate, and w = 6 um in two fingers
 * for 425 ohm with the 2.05 V gate level of the drivers at ss_cold.
+* Junctions are those of the drawn switch as extracted: the drain is the middle diffusion that
+* both fingers share, and the two sources lie outside them.
 
 * BIT 0
 xc0_0_p tank_p d0_0_p cap_cmim w=20u l=20u
