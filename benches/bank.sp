@@ -1,5 +1,6 @@
 dunlink bank: code 0 to code 8 with the bank alone in the link, k = 0.17
 .include $ROOT/benches/link.inc
+.include $ROOT/cells/dunlink_lsdrv.spice
 
 .param tank_vpk = 3
 .param k = 0.17
@@ -8,10 +9,9 @@ dunlink bank: code 0 to code 8 with the bank alone in the link, k = 0.17
 .param period = {1 / 13.56meg}
 .param tavg = {27 * period} $ whole carrier cycles
 .param tcode8 = 5u $ the primary overshoots until the secondary has rung up
-.param tedge = 300n
-.param tsettle = 2u
+.param tedge = 5n
+.param tsettle = 3u
 .param tstop = {tcode8 + tedge + tsettle + tavg}
-.param vgate = {vddh - 0.95} $ high level of the switch drivers
 .csparam tavg = {tavg}
 .csparam tcode8 = {tcode8}
 .csparam tstop = {tstop}
@@ -26,12 +26,21 @@ vreader drive 0 sin(0 {vsource} 13.56meg)
 crest_p tank_p 0 156f
 crest_n tank_n 0 156f
 
+* SUPPLIES
+vsupl vddl 0 {vdd}
+vsuph vddh 0 {vddh}
+
 * GATES
-vg3 g3_s 0 pwl(0 0 {tcode8} 0 {tcode8 + tedge} {vgate})
-rg3 g3_s g3 10k
-rg0 g0 0 10k
-rg1 g1 0 10k
-rg2 g2 0 10k
+* The bank's own drivers, so the gates see their real level and edges. Code 8 arrives on code3
+* with data and en held high.
+ven en 0 {vdd}
+vdata data 0 {vdd}
+vcode3 code3_s 0 pwl(0 0 {tcode8} 0 {tcode8 + tedge} {vdd})
+rcode3 code3_s code3 1k
+xdrv0 en data 0 g0 vddl vddh 0 dunlink_lsdrv units=1
+xdrv1 en data 0 g1 vddl vddh 0 dunlink_lsdrv units=2
+xdrv2 en data 0 g2 vddl vddh 0 dunlink_lsdrv units=4
+xdrv3 en data code3 g3 vddl vddh 0 dunlink_lsdrv units=8
 xdut tank_p tank_n g0 g1 g2 g3 0 dunlink_bank
 
 * Gear adds numerical loss to the two Q = 90 resonators and reads the step high. The trapezoidal

@@ -9,8 +9,9 @@ l1 p2 p3 4.4u
 r1 p3 0 4.165
 
 * SECONDARY
-* Code-0 tank of 32.08 pF less the 0.10 pF that the top adds across the tank at tt
-.param c2 = 31.98p
+* Code-0 tank of 32.08 pF less the 0.16 pF that the top with the extracted bank adds across the
+* tank at tt (small-signal at 13.56 MHz, code 0)
+.param c2 = 31.92p
 l2 tank_p s1 4.4u
 r2 s1 tank_n 4.165
 k12 l1 l2 {k}

@@ -1,46 +1,69 @@
-dunlink powerdown: supply current with en low, no carrier, code 0
+dunlink powerdown: supply current after a running receiver is disabled and the carrier removed
 .include $ROOT/cells/dunlink.spice
 .include $ROOT/benches/link.inc
 
 .param k = 0.17
-.param tstart = 40u
-.param tstop = 60u
+.param tank_amplitude = 2
+* Open-circuit source peak per volt of tank at k = 0.17, from the link equations (tools/link.py)
+.param vsource = {0.3303 * tank_amplitude}
+.param ten = 1u
+.param toff = 15u
+.param tcarrier = {toff + 2u}
+.param tstart = {toff + 30u}
+.param tstop = {toff + 50u}
+.param tedge = 5n
 
 * READER
-* The reader is off, so its source is a short behind the 50 ohm.
-vreader drive 0 0
+* The carrier runs until 2 us after en falls and is then ramped off over 1 us.
+vcarrier carrier 0 pwl(0 1 {tcarrier} 1 {tcarrier + 1u} 0)
+breader drive 0 v = {vsource} * v(carrier) * sin(2 * pi * 13.56meg * time)
 
 * SUPPLIES
 vsupl vddl 0 {vdd}
 vsuph vddh 0 {vddh}
 
 * PINS
-ren en 0 1k
-rcode0 code0 0 1k
-rcode1 code1 0 1k
-rcode2 code2 0 1k
-rcode3 code3 0 1k
-rdata data 0 1k
+* The part runs with the receiver enabled and code 15 closed, then en, data and code fall
+* together at toff.
+ven en_s 0 pwl(0 0 {ten} 0 {ten + tedge} {vdd} {toff} {vdd} {toff + tedge} 0)
+ren en_s en 1k
+vcode code_s 0 pwl(0 0 {ten} 0 {ten + tedge} {vdd} {toff} {vdd} {toff + tedge} 0)
+rcode0 code_s code0 1k
+rcode1 code_s code1 1k
+rcode2 code_s code2 1k
+rcode3 code_s code3 1k
+rdata code_s data 1k
 xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
 crx rx 0 50f
 
-.tran 100n {tstop}
+.options method=trap
+.tran 1n {tstop} 0 5n
 
 .csparam tstart = {tstart}
 .csparam tstop = {tstop}
+.csparam toff = {toff}
 
 .control
-save i(vsupl) i(vsuph) v(rx)
+save i(vsupl) i(vsuph) v(rx) v(xdut.ready) v(xdut.g3)
 run
+meas tran ready_on max v(xdut.ready) from=0 to=$&toff
+meas tran gate_on max v(xdut.g3) from=0 to=$&toff
 meas tran iddl_avg avg i(vsupl) from=$&tstart to=$&tstop
 meas tran iddh_avg avg i(vsuph) from=$&tstart to=$&tstop
 meas tran rx_max max v(rx) from=$&tstart to=$&tstop
 let iddl_na = -iddl_avg * 1e9
 let iddh_na = -iddh_avg * 1e9
 let idd_na = iddl_na + iddh_na
+
+* A run that never reached the operating state shows nothing about leaving it.
+if ready_on lt 1 or gate_on lt 1
+  echo "the receiver did not reach its running state before en fell"
+  let idd_na = 1e6
+end
 echo "iddl_na = $&iddl_na"
 echo "iddh_na = $&iddh_na"
 echo "idd_na = $&idd_na"
 echo "rx_max_v = $&rx_max"
+echo "ready_on_v = $&ready_on"
 .endc
 .end

@@ -50,13 +50,14 @@ meas ac gain_low find gain at=1k
 meas ac phase_low find phase at=1k
 meas ac gain_peak max gain
 
-let loop_gain = gain_low
-if $idet_op < 0.5u or gain_low <= 0
+* The row holds the largest gain over the whole sweep, so a peak above 1 kHz cannot pass.
+let loop_gain = gain_peak
+if $idet_op < 0.5u or gain_low <= 0 or gain_peak < gain_low
   let loop_gain = 99
 end
 echo "loop_gain = $&loop_gain"
+echo "loop_gain_1k = $&gain_low"
 echo "loop_phase_deg = $&phase_low"
-echo "loop_gain_peak = $&gain_peak"
 let idet_ua = $idet_op * 1e6
 echo "ibdet_ua = $&idet_ua"
 .endc

@@ -41,15 +41,17 @@ crx rx 0 50f
 
 .csparam tdown = {tdown}
 .csparam tquiet = {tdown - 3u}
+.csparam tup_cs = {tup}
 
 .control
 save v(rx) v(xdut.env) v(xdut.ref) v(tank_p) v(tank_n) i(vprim) v(vddh)
 foreach bit 0 1 2 3
-  save v(xdut.g{$bit}) v(xdut.xdrv{$bit}.drive1) v(xdut.xdrv{$bit}.drive2)
+  save v(xdut.xdrv{$bit}.sel) v(xdut.xdrv{$bit}.sel_n) v(xdut.xdrv{$bit}.shift_a) v(xdut.xdrv{$bit}.shift_b)
+  save v(xdut.g{$bit}) v(xdut.xdrv{$bit}.rail) v(xdut.xdrv{$bit}.drive1) v(xdut.xdrv{$bit}.drive2)
   foreach j 0 1 2 3 4 5 6 7
     let unit = $j
     if unit lt 2^$bit
-      save v(xdut.xbank.xbit{$bit}_{$j}.drain_p) v(xdut.xbank.xbit{$bit}_{$j}.drain_n)
+      save v(xdut.xbank.d{$bit}_{$j}_p) v(xdut.xbank.d{$bit}_{$j}_n)
     end
   end
 end
@@ -58,24 +60,63 @@ let tankd = v(tank_p) - v(tank_n)
 meas tran tank_max max tankd from=$&tquiet to=$&tdown
 echo "tank_measured_vpk = $&tank_max"
 
-* Switch gate-source and gate-drain, and the last driver stages
+* Switch and driver voltages, and bit 3 drains once opened
+* A drain name that the netlist lacks leaves the placeholder in place, so the drains found are
+* counted, and fewer than 30 voids every drain figure.
+meas tran first_open when v(xdut.g3)=1 fall=1 from=$&tup_cs >> measures.txt
+let open = (time ge first_open) and (v(xdut.g3) lt 0.5)
 let hv_vgs_max_v = 0
+let off_drain_min_v = 0
+let drains_found = 0
+* The pairs are the gate and each other terminal of every driver device and switch.
 foreach bit 0 1 2 3
-  let gate = v(xdut.g{$bit})
+  let sel = v(xdut.xdrv{$bit}.sel)
+  let sel_n = v(xdut.xdrv{$bit}.sel_n)
+  let rail = v(xdut.xdrv{$bit}.rail)
+  let shift_a = v(xdut.xdrv{$bit}.shift_a)
+  let shift_b = v(xdut.xdrv{$bit}.shift_b)
   let drive1 = v(xdut.xdrv{$bit}.drive1)
-  let stress = vecmax(abs(gate))
+  let drive2 = v(xdut.xdrv{$bit}.drive2)
+  let gate = v(xdut.g{$bit})
+  let stress = vecmax(abs(v(vddh) - rail))
+  let stress = max(stress, vecmax(abs(rail - shift_a)))
+  let stress = max(stress, vecmax(abs(rail - shift_b)))
+  let stress = max(stress, vecmax(abs(shift_a - shift_b)))
+  let stress = max(stress, vecmax(abs(shift_a)))
+  let stress = max(stress, vecmax(abs(shift_b)))
+  let stress = max(stress, vecmax(abs(sel - shift_a)))
+  let stress = max(stress, vecmax(abs(sel_n - shift_b)))
+  let stress = max(stress, vecmax(abs(shift_b - drive1)))
+  let stress = max(stress, vecmax(abs(rail - drive1)))
   let stress = max(stress, vecmax(abs(drive1)))
-  let stress = max(stress, vecmax(abs(v(vddh) - drive1)))
-  let stress = max(stress, vecmax(abs(drive1 - v(xdut.xdrv{$bit}.drive2))))
+  let stress = max(stress, vecmax(abs(drive1 - drive2)))
+  let stress = max(stress, vecmax(abs(gate - drive2)))
+  let stress = max(stress, vecmax(abs(gate)))
   foreach j 0 1 2 3 4 5 6 7
     let unit = $j
     if unit lt 2^$bit
-      let stress = max(stress, vecmax(abs(gate - v(xdut.xbank.xbit{$bit}_{$j}.drain_p))))
-      let stress = max(stress, vecmax(abs(gate - v(xdut.xbank.xbit{$bit}_{$j}.drain_n))))
+      foreach side p n
+        let drain = 0
+        let drain = v(xdut.xbank.d{$bit}_{$j}_$side)
+        if length(drain) gt 1
+          let drains_found = drains_found + 1
+        end
+        let stress = max(stress, vecmax(abs(gate - drain)))
+        if $bit eq 3
+          let off_drain_min_v = min(off_drain_min_v, vecmin(drain * open))
+        end
+      end
     end
   end
   let hv_vgs_max_v = max(hv_vgs_max_v, stress)
 end
+if drains_found lt 30
+  echo "found $&drains_found of the 30 drains"
+  let hv_vgs_max_v = 99
+  let off_drain_min_v = -99
+end
+echo "off_drain_min_v = $&off_drain_min_v"
+echo "drains_found = $&drains_found"
 echo "hv_vgs_max_v = $&hv_vgs_max_v"
 let rx = v(rx)
 let env = v(xdut.env)

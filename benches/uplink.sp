@@ -12,9 +12,9 @@ dunlink uplink: code 0, code 8 and code 15 opened at both tank phases, k = 0.17
 .param tcode8 = 3u
 .param tcode15 = 6u
 .param topen_neg = 7.5u
-.param tclose = {topen_neg + 1.5u}
-.param topen_pos = {topen_neg + 3u}
-.param tstop = {topen_pos + 1.5u}
+.param tclose = 9u
+.param topen_pos = 10.5u
+.param tstop = 12u
 .param tedge = 5n
 .csparam period = {period}
 .param tavg_cs = {tavg}
@@ -25,7 +25,6 @@ dunlink uplink: code 0, code 8 and code 15 opened at both tank phases, k = 0.17
 .csparam topen_pos = {topen_pos}
 .csparam tclose = {tclose}
 .csparam tstop = {tstop}
-.csparam vddh_cs = {vddh}
 
 * READER
 vreader drive 0 sin(0 {vsource} 13.56meg)
@@ -58,31 +57,38 @@ crx rx 0 50f
 .control
 save v(tank_p) v(tank_n) v(prim) i(vprim) v(vddh)
 foreach bit 0 1 2 3
-  save v(xdut.g{$bit}) v(xdut.xdrv{$bit}.drive1) v(xdut.xdrv{$bit}.drive2)
+  save v(xdut.xdrv{$bit}.sel) v(xdut.xdrv{$bit}.sel_n) v(xdut.xdrv{$bit}.shift_a) v(xdut.xdrv{$bit}.shift_b)
+  save v(xdut.g{$bit}) v(xdut.xdrv{$bit}.rail) v(xdut.xdrv{$bit}.drive1) v(xdut.xdrv{$bit}.drive2)
   foreach j 0 1 2 3 4 5 6 7
     let unit = $j
     if unit lt 2^$bit
-      save v(xdut.xbank.xbit{$bit}_{$j}.drain_p) v(xdut.xbank.xbit{$bit}_{$j}.drain_n)
+      save v(xdut.xbank.d{$bit}_{$j}_p) v(xdut.xbank.d{$bit}_{$j}_n)
     end
   end
 end
-let half = vddh_cs / 2
+* The openings are timed by the gate passing 1 V, where the channel has nearly let go.
+let vopen = 1
 
 * PILOT RUN
-* The delay from data to the gate mid-edge and the code-15 tank phase move with the corner, so a
-* short pilot run measures both and the two openings are then placed on the tank_p peaks.
-let tpilot = topen_neg + 0.8u
+* The delay from data to the opening and the tank phase move with the corner and with each
+* opening's history, so a pilot run measures both at each opening, and the full run places the
+* openings on the tank_p peaks.
+let tpilot = topen_pos + 0.8u
 tran 1n $&tpilot 0 1n
 let tfrom = topen_neg - 2 * period
 let tto = topen_neg - period
 meas tran pilot_neg min_at v(tank_p) from=$&tfrom to=$&tto >> measures.txt
+meas tran pilot_mid_neg when v(xdut.g3)=$&vopen fall=1 from=$&topen_neg >> measures.txt
+let tfrom = topen_pos - 2 * period
+let tto = topen_pos - period
 meas tran pilot_pos max_at v(tank_p) from=$&tfrom to=$&tto >> measures.txt
-meas tran pilot_mid when v(xdut.g3)=$&half fall=1 from=$&topen_neg >> measures.txt
-let delay = pilot_mid - topen_neg
-let cycles_neg = floor((topen_neg + delay - pilot_neg) / period + 0.5)
-let cycles_pos = floor((topen_pos + delay - pilot_pos) / period + 0.5)
-let open_neg = pilot_neg + cycles_neg * period - delay
-let open_pos = pilot_pos + cycles_pos * period - delay
+meas tran pilot_mid_pos when v(xdut.g3)=$&vopen fall=1 from=$&topen_pos >> measures.txt
+let delay_neg = pilot_mid_neg - topen_neg
+let delay_pos = pilot_mid_pos - topen_pos
+let cycles_neg = floor((topen_neg + delay_neg - pilot_neg) / period + 0.5)
+let cycles_pos = floor((topen_pos + delay_pos - pilot_pos) / period + 0.5)
+let open_neg = pilot_neg + cycles_neg * period - delay_neg
+let open_pos = pilot_pos + cycles_pos * period - delay_pos
 alterparam topen_neg = $&open_neg
 alterparam topen_pos = $&open_pos
 reset
@@ -102,56 +108,86 @@ meas tran irms_code8 rms i(vprim) from=$&tfrom to=$&tcode15 >> measures.txt
 let step_pct = 100 * (irms_code8 / irms_code0 - 1)
 let efficiency_pct = 100 * pload / pprim
 
-* Gate mid-edges against the tank_p peaks
-meas tran mid_neg when v(xdut.g3)=$&half fall=1 from=$&topen_neg >> measures.txt
-meas tran mid_pos when v(xdut.g3)=$&half fall=1 from=$&topen_pos >> measures.txt
+* Openings against the tank_p peaks
+meas tran mid_neg when v(xdut.g3)=$&vopen fall=1 from=$&topen_neg >> measures.txt
+meas tran mid_pos when v(xdut.g3)=$&vopen fall=1 from=$&topen_pos >> measures.txt
 let tfrom = mid_neg - period / 2
 let tto = mid_neg + period / 2
 meas tran peak_neg min_at v(tank_p) from=$&tfrom to=$&tto >> measures.txt
 let tfrom = mid_pos - period / 2
 let tto = mid_pos + period / 2
 meas tran peak_pos max_at v(tank_p) from=$&tfrom to=$&tto >> measures.txt
-let misalign_ns = 1e9 * (abs(mid_neg - peak_neg) + abs(mid_pos - peak_pos))
+let misalign_ns = 1e9 * max(abs(mid_neg - peak_neg), abs(mid_pos - peak_pos))
 
-* Open drains, switch voltages and last driver stages
+* Open drains, switch voltages and driver stages
+* A drain name that the netlist lacks leaves the placeholder in place, so the drains found are
+* counted, and fewer than 30 voids every drain figure.
 let open = ((time ge topen_neg) and (time le tclose)) or (time ge topen_pos)
 let off_drain_max_v = 0
+let off_drain_min_v = 0
 let hv_vgs_max_v = 0
+let drains_found = 0
+* The pairs are the gate and each other terminal of every driver device and switch.
 foreach bit 0 1 2 3
-  let gate = v(xdut.g{$bit})
+  let sel = v(xdut.xdrv{$bit}.sel)
+  let sel_n = v(xdut.xdrv{$bit}.sel_n)
+  let rail = v(xdut.xdrv{$bit}.rail)
+  let shift_a = v(xdut.xdrv{$bit}.shift_a)
+  let shift_b = v(xdut.xdrv{$bit}.shift_b)
   let drive1 = v(xdut.xdrv{$bit}.drive1)
-  let stress = vecmax(abs(gate))
-  let peak = vecmax(abs(drive1))
-  let stress = (peak gt stress) * peak + (peak le stress) * stress
-  let peak = vecmax(abs(v(vddh) - drive1))
-  let stress = (peak gt stress) * peak + (peak le stress) * stress
-  let peak = vecmax(abs(drive1 - v(xdut.xdrv{$bit}.drive2)))
-  let stress = (peak gt stress) * peak + (peak le stress) * stress
+  let drive2 = v(xdut.xdrv{$bit}.drive2)
+  let gate = v(xdut.g{$bit})
+  let stress = vecmax(abs(v(vddh) - rail))
+  let stress = max(stress, vecmax(abs(rail - shift_a)))
+  let stress = max(stress, vecmax(abs(rail - shift_b)))
+  let stress = max(stress, vecmax(abs(shift_a - shift_b)))
+  let stress = max(stress, vecmax(abs(shift_a)))
+  let stress = max(stress, vecmax(abs(shift_b)))
+  let stress = max(stress, vecmax(abs(sel - shift_a)))
+  let stress = max(stress, vecmax(abs(sel_n - shift_b)))
+  let stress = max(stress, vecmax(abs(shift_b - drive1)))
+  let stress = max(stress, vecmax(abs(rail - drive1)))
+  let stress = max(stress, vecmax(abs(drive1)))
+  let stress = max(stress, vecmax(abs(drive1 - drive2)))
+  let stress = max(stress, vecmax(abs(gate - drive2)))
+  let stress = max(stress, vecmax(abs(gate)))
   foreach j 0 1 2 3 4 5 6 7
     let unit = $j
     if unit lt 2^$bit
       foreach side p n
-        let drain = v(xdut.xbank.xbit{$bit}_{$j}.drain_$side)
-        let peak = vecmax(drain * open)
-        let off_drain_max_v = (peak gt off_drain_max_v) * peak + (peak le off_drain_max_v) * off_drain_max_v
-        let peak = vecmax(abs(gate - drain))
-        let stress = (peak gt stress) * peak + (peak le stress) * stress
+        let drain = 0
+        let drain = v(xdut.xbank.d{$bit}_{$j}_$side)
+        if length(drain) gt 1
+          let drains_found = drains_found + 1
+        end
+        let off_drain_max_v = max(off_drain_max_v, vecmax(drain * open))
+        let off_drain_min_v = min(off_drain_min_v, vecmin(drain * open))
+        let stress = max(stress, vecmax(abs(gate - drain)))
       end
     end
   end
-  let hv_vgs_max_v = (stress gt hv_vgs_max_v) * stress + (stress le hv_vgs_max_v) * hv_vgs_max_v
+  let hv_vgs_max_v = max(hv_vgs_max_v, stress)
+end
+if drains_found lt 30
+  echo "found $&drains_found of the 30 drains"
+  let off_drain_max_v = 99
+  let off_drain_min_v = -99
+  let hv_vgs_max_v = 99
 end
 
-* A missed alignment voids the opening figures
-if misalign_ns gt 10
+* An opening more than an eighth of a period off its peak voids the opening figures
+if misalign_ns gt 1e9 * period / 8
   echo "openings missed the tank_p peaks by $&misalign_ns ns"
   let off_drain_max_v = 99
+  let off_drain_min_v = -99
 end
 
 echo "tank_vpk = $&tank_max"
 echo "step_pct = $&step_pct"
 echo "efficiency_pct = $&efficiency_pct"
 echo "off_drain_max_v = $&off_drain_max_v"
+echo "off_drain_min_v = $&off_drain_min_v"
 echo "hv_vgs_max_v = $&hv_vgs_max_v"
+echo "drains_found = $&drains_found"
 .endc
 .end

@@ -13,13 +13,10 @@ xdrv3 en data code3 g3 vddl vddh vss dunlink_lsdrv units=8
 xbank tank_p tank_n g0 g1 g2 g3 vss dunlink_bank
 
 * WIRE LOADS
-* Estimates until the blocks are drawn: tank feeds 100 fF a side, gate lines 20 fF per unit driven, the rest 10 fF.
+* Estimates for what is not drawn yet: tank feeds 100 fF a side, the rest 10 fF. The gate lines
+* are drawn with the bank and come with its extraction.
 cwire_tank_p tank_p vss 100f
 cwire_tank_n tank_n vss 100f
-cwire_g0 g0 vss 20f
-cwire_g1 g1 vss 40f
-cwire_g2 g2 vss 80f
-cwire_g3 g3 vss 160f
 cwire_env env vss 10f
 cwire_ref ref vss 10f
 cwire_ibdet ibdet vss 10f

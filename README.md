@@ -77,7 +77,7 @@ The project needs:
 | en | VDDL | in | 1 enables the receive path, 0 is power-down with every switch open |
 | code0 to code3 | VDDL | in | modulation depth, binary, code 0 adds nothing |
 | data | VDDL | in | uplink bit, 1 closes the units selected by code |
-| rx_data | VDDL | out | sliced envelope, 1 above the slicing reference, 0 in power-down |
+| rx_data | VDDL | out | sliced envelope, 1 above the slicing reference, 0 in power-down; not valid while data toggles, because the receiver then slices the tank's own load modulation |
 
 rx_data is valid once ready has risen inside the block (2.2 to 3.7 us after en) and the preamble has settled the reference. During the idle carrier and the first preamble bits its level is set by the comparator's offset and hysteresis, so a receiver must not read it there.
 
