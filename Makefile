@@ -32,3 +32,22 @@ link:
 
 clean:
 	rm -rf build
+
+# Shortest bench of each block at the crossings of the ranges, once and outside CI
+CROSSINGS := ff_hot_low ss_hot_low ss_cold_high ff_rc_wcs ss_rc_bcs
+CROSSING_BENCHES := uplink comparator refstart refloop startup
+
+.PHONY: crossings
+crossings: stimulus
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	      > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    cat build/crossings/$$bench.$$corner.log; \
+	  done; \
+	  signoff sim crossings/crossings.toml downlink --corner $$corner --at tank_vpk=1 \
+	    --out build/crossings/downlink.$$corner > build/crossings/downlink.$$corner.log 2>&1 || status=1; \
+	  cat build/crossings/downlink.$$corner.log; \
+	done; \
+	exit $$status

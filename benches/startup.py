@@ -12,6 +12,11 @@ SETTLE_BAND = 0.02        # reference current within 2% of final
 FINAL_WINDOW = 0.5e-6     # the final current is the mean over the last 0.5 us
 FOLLOW_TIME = 0.45e-6     # the output must show each step this soon after it
 EXCURSION = 0.2           # keyed carrier steps 20% above and below its idle level
+PHASES = 20               # runs of the deck, the keying shifted by PHASE_STEP each time
+PHASE_STEP = 0.1e-6
+FIRST_DIP = 0.5e-6        # start of the first dip of the unshifted keying
+KEY_PERIOD = 2e-6
+GRID_SLACK = 0.02e-6      # allowed error of an excursion start against its phase
 
 
 def reference_settled(times, current):
@@ -35,36 +40,83 @@ def excursions(times, keying):
     return sorted(found)
 
 
-def output_resolves(times, rx, keying, vdd):
-    """When the output first shows an excursion from which on every excursion is followed."""
-    steps = [(t, high) for t, high in excursions(times, keying) if t + FOLLOW_TIME <= times[-1]]
+def check_phase(steps, shift):
+    """The excursions must fall where the keying of this shift puts them."""
     if len(steps) < 4:
         raise FrameError("too few input steps in the run")
-    followed = [(value_at(times, rx, t + FOLLOW_TIME) > vdd / 2) == high for t, high in steps]
-    first = len(steps)
-    while first > 0 and followed[first - 1]:
-        first -= 1
-    if first > len(steps) - 3:
+    for t, high in steps:
+        offset = (t - FIRST_DIP - shift - (KEY_PERIOD / 2 if high else 0)) % KEY_PERIOD
+        if min(offset, KEY_PERIOD - offset) > GRID_SLACK:
+            kind = "rise" if high else "dip"
+            raise FrameError(f"a {kind} at {t * 1e6:.3f} us does not belong to a shift of {shift * 1e6:.1f} us")
+
+
+def responses(times, rx, keying, vdd):
+    """Each excursion that the run shows whole: start, polarity, followed, and the output's delay
+    if the excursion moved it (None if the output was already at that level)."""
+    found = []
+    rx_edges = edges(times, rx, vdd / 2)
+    for t, high in excursions(times, keying):
+        if t + FOLLOW_TIME > times[-1]:
+            continue
+        followed = (value_at(times, rx, t + FOLLOW_TIME) > vdd / 2) == high
+        delay = None
+        if followed and (value_at(times, rx, t) > vdd / 2) != high:
+            delay = next((edge - t for edge, level in rx_edges if edge >= t and level == high), None)
+            if delay is None:
+                raise FrameError(f"no output edge after the excursion at {t * 1e6:.3f} us")
+        found.append((t, high, followed, delay))
+    return found
+
+
+def enable_time(paths, t_enable, vdd):
+    """From runs whose keying is shifted by PHASE_STEP apart: the first excursion start after the
+    last one that any run fails to follow, plus the slowest response from there on."""
+    if len(paths) != PHASES:
+        raise FrameError(f"{len(paths)} runs, expected {PHASES}")
+    runs = []
+    outputs = []
+    settled = []
+    finals = []
+    for index, path in enumerate(paths):
+        data = read_waveform(path, ["iref", "rx", "mod"])
+        times = data["time"]
+        check_phase(excursions(times, data["mod"]), index * PHASE_STEP)
+        runs.append(responses(times, data["rx"], data["mod"], vdd))
+        outputs.append(edges(times, data["rx"], vdd / 2))
+        when, final = reference_settled(times, data["iref"])
+        settled.append(when)
+        finals.append(final)
+
+    missed = [t for run in runs for t, _, followed, _ in run if not followed]
+    if not missed:
+        raise FrameError("every excursion is followed, so the runs show no start")
+    last_missed = max(missed)
+    later = [step for run in runs for step in run if step[0] > last_missed]
+    if not later:
         raise FrameError("the output does not follow the last input steps")
-    # Excursions alternate in polarity, so a run of followed ones shows the output moving both ways.
-    # The run is counted from its first excursion that moves the output, since one that finds the
-    # output already at its level shows nothing.
-    while first < len(steps) and (value_at(times, rx, steps[first][0]) > vdd / 2) == steps[first][1]:
-        first += 1
-    if first > len(steps) - 3:
-        raise FrameError("the output does not move with the last input steps")
-    step_time, high = steps[first]
-    for t, level in edges(times, rx, vdd / 2):
-        if t >= step_time and level == high:
-            return t
-    raise FrameError("no output edge after the first followed step")
-
-
-def enable_time(path, t_enable, vdd):
-    data = read_waveform(path, ["iref", "rx", "mod"])
-    settled, final = reference_settled(data["time"], data["iref"])
-    resolved = output_resolves(data["time"], data["rx"], data["mod"], vdd)
-    return max(settled, resolved) - t_enable, settled - t_enable, resolved - t_enable, final
+    start = min(t for t, _, _, _ in later)
+    if start - last_missed > PHASE_STEP + GRID_SLACK:
+        raise FrameError(f"the runs leave a gap of {(start - last_missed) * 1e6:.2f} us between excursions")
+    # Every run must show the output moving both ways after the start, or a stuck output would pass.
+    for index, levels in enumerate(outputs):
+        moving = {level for t, level in levels if t >= start}
+        if moving != {True, False}:
+            raise FrameError(f"run {index}: the output does not move both ways after {start * 1e6:.2f} us")
+    delays = [delay for _, _, _, delay in later if delay is not None]
+    if not delays:
+        raise FrameError("no excursion moves the output after the start")
+    response = max(delays)
+    resolved = start + response
+    settle = max(settled)
+    return {
+        "total": max(settle, resolved) - t_enable,
+        "settled": settle - t_enable,
+        "resolved": resolved - t_enable,
+        "start": start - t_enable,
+        "response": response,
+        "final": sum(finals) / len(finals),
+    }
 
 
 def main(argv=None):
@@ -76,18 +128,20 @@ def main(argv=None):
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not args.dir or vdd != vdd:
         parser.error("give --dir and --vdd, or set SIGNOFF_DIR and SIGNOFF_VDD")
-    worst = {}
+    paths = [Path(args.dir) / f"startup_{index}.txt" for index in range(PHASES)]
     try:
-        for case in ("rise", "fall"):
-            total, settled, resolved, final = enable_time(Path(args.dir) / f"startup_{case}.txt", args.enable, vdd)
-            for name, value in (("enable_us", total * 1e6), ("iref_settle_us", settled * 1e6),
-                                ("resolve_us", resolved * 1e6)):
-                worst[name] = max(worst.get(name, value), value)
-            worst["iref_ua"] = final * 1e6
+        result = enable_time(paths, args.enable, vdd)
     except FrameError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    print_figures(worst)
+    print_figures({
+        "enable_us": result["total"] * 1e6,
+        "iref_settle_us": result["settled"] * 1e6,
+        "resolve_us": result["resolved"] * 1e6,
+        "follow_start_us": result["start"] * 1e6,
+        "response_us": result["response"] * 1e6,
+        "iref_ua": result["final"] * 1e6,
+    })
     return 0
 
 

@@ -1,8 +1,10 @@
 dunlink startup: enable to a settled reference and a resolving receiver
 * The receive path of the top, wired with sense sources in its bias lines. From before en the 1 V
-* carrier idles for 0.5 us, dips by 20% for 0.5 us, idles again and rises by 20%, over and over.
-* Until ready, ref follows env, so only excursions from the idle level can show the comparator
-* resolving a step in both polarities once the reference is released.
+* carrier idles for 0.5 us, dips by 20% for 0.5 us, idles again and rises by 20%, over and over, so
+* the comparator must resolve a step of the real envelope in both polarities about its idle level.
+* The run is repeated 20 times with the keying shifted by 0.1 us, so that across the runs an
+* excursion of either polarity starts every 0.1 us. benches/startup.py takes the enable time from
+* all of them and expects exactly these shifts.
 
 .param tank_vpk = 1
 .param ten = 1u
@@ -37,22 +39,25 @@ crx rx 0 50f
 .tran 2.5n {tstop} 0 2.5n
 
 .control
-save v(mod) v(rx) i(vsense_comp) i(vsense_det) v(ready)
+save v(mod) v(rx) i(vsense_comp)
 set wr_singlescale
 set wr_vecnames
-run
-let iref = i(vsense_comp)
-let idet = i(vsense_det)
-let rx = v(rx)
-let mod = v(mod)
-wrdata startup_rise.txt iref idet rx mod
-alterparam tphase = 1u
-reset
-run
-let iref = i(vsense_comp)
-let idet = i(vsense_det)
-let rx = v(rx)
-let mod = v(mod)
-wrdata startup_fall.txt iref idet rx mod
+
+* PHASES
+* Every plot is destroyed before a run, so a run that fails leaves no vectors behind to be
+* written under the next file name.
+let phase = 0
+repeat 20
+  let shift = const.phase * 0.1u
+  alterparam tphase = $&shift
+  destroy all
+  reset
+  run
+  let iref = i(vsense_comp)
+  let rx = v(rx)
+  let mod = v(mod)
+  wrdata startup_{$&const.phase}.txt iref rx mod
+  let const.phase = const.phase + 1
+end
 .endc
 .end

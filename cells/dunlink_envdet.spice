@@ -1,17 +1,22 @@
 .subckt dunlink_envdet tank_p tank_n env ref ibias ready enh enhb vddh vss
 
 * GATE BIAS
-xmbias ibias ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 0.67 uA/um, VGS 0.96 V, tt
+* Four units take the 4 uA from the bias block, so that the gate bias charges the divider caps in
+* about 0.3 us. The hold sink is one unit and the boost sinks three more.
+xmbias1 ibias ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 0.67 uA/um, VGS 0.96 V, tt
+xmbias2 ibias ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmbias3 ibias ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmbias4 ibias ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * INPUT DIVIDERS
 * The ground caps are a third of the planned 0.15 pF, because a follower gain near 0.7 left the
 * 1 V step short of 50 mV. The gates then see 0.83 of each node.
 xcin_p tank_p gate_p cap_cmim w=15.3u l=15.3u $ 0.35 pF
 xcgnd_p gate_p vss cap_cmim w=5.8u l=5.8u $ 0.05 pF
-xrb_p gate_p ibias vss rhigh w=0.5u l=170u b=0 $ 500 kohm
+xrb_p gate_p ibias vss rhigh w=0.5u l=85u b=0 $ 250 kohm, 0.1 us with the gate caps, under 1% of the step lost at 13.56 MHz
 xcin_n tank_n gate_n cap_cmim w=15.3u l=15.3u
 xcgnd_n gate_n vss cap_cmim w=5.8u l=5.8u
-xrb_n gate_n ibias vss rhigh w=0.5u l=170u b=0
+xrb_n gate_n ibias vss rhigh w=0.5u l=85u b=0
 
 * PEAK DETECTOR
 * The follower drains sit one diode below VDDH to keep the gate-drain voltage inside the hv
@@ -22,7 +27,24 @@ xcdrain drain vss cap_cmim w=18u l=18u $ 0.5 pF supplies the peak current
 xmfol_p drain gate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.25 uA/um mean, gm/ID 21, tt
 xmfol_n drain gate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xchold hold vss cap_cmim w=26u l=26u $ 1 pF
-xmsink hold ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 1 uA, copy of xmbias
+xmsink hold ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 1 uA, one gate bias unit
+
+* PRE-CHARGE BOOST
+* Until the pre-charge ends, three more follower pairs and three more sinks at the same current
+* density charge hold and ref, so the hold level is the same and the charging tail is four times
+* faster. The boost followers are switched in their drains, because a switch at their sources
+* would drop tens of mV at the peak current and lower the hold level.
+xmboost_p1 boostdrain gate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copies of the followers
+xmboost_n1 boostdrain gate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost_p2 boostdrain gate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost_n2 boostdrain gate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost_p3 boostdrain gate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost_n3 boostdrain gate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost_on boostdrain earlyb drain vddh sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as wide as a follower, for the peak current
+xmsink_on hold early boostsink vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ in series with current sinks, so its size hardly matters
+xmboostsink1 boostsink ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmboostsink2 boostsink ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmboostsink3 boostsink ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * RIPPLE FILTER
 xrfilt hold env vss rppd w=0.5u l=97.5u b=0 $ 50 kohm, 75 ns
@@ -32,21 +54,36 @@ xcfilt env vss cap_cmim w=31.6u l=31.6u $ 1.5 pF
 xrslow env ref vss rppd w=0.5u l=2920u b=0 $ 1.5 Mohm
 xcslow ref vss cap_cmim w=81.6u l=81.6u $ 10 pF
 
+* PRE-CHARGE TIMER
+* A third of a gate bias unit discharges the timer cap from VDDH once enabled, and the pre-charge
+* ends when it passes the first inverter. That is about half the ready delay at every corner,
+* because both are a mirrored current into a cap_cmim read by a long inverter at VDDH.
+xmtime_pull timer enh vddh vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum at the rated lengths
+xmtime_sink timer ibias vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.33 uA, a third of a unit
+xctime timer vss cap_cmim w=10.5u l=10.5u $ 0.17 pF
+xmearly1_p earlyb timer vddh vddh sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, as in the ready inverter
+xmearly1_n earlyb timer vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmearly2_p early earlyb vddh vddh sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmearly2_n early earlyb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * POWER-DOWN PULLS
 * The follower supply is opened as well, so that a carrier in power-down draws no current
 * through the followers into the hold pull-down.
 xmoff_bias ibias enhb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rated length, leakage only
 xmoff_drain drain enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmoff_hold hold enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmoff_boost boostdrain enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the drain switch cannot pass 0 V
 
-* HOLD SWITCH
-* Until ready, env is shorted to hold as well, so the 11.5 pF of env and ref charges from the
-* followers instead of through the filter resistor, which took over 5 us.
+* REFERENCE SWITCHES
+* Until the pre-charge ends, ref is shorted to hold and the followers charge it directly. From then
+* until ready it averages hold through 50 kohm (about 1 us with the followers' own resistance), so
+* ready releases it on the mean of the envelope and not on whatever level the carrier has then.
 xmrdy_p readyb ready vddh vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum at the rated lengths
 xmrdy_n readyb ready vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmhold_n env readyb ref vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ under 100 kohm, 1 us with 10 pF
-xmhold_p env ready ref vddh sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbypass_n hold readyb env vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbypass_p hold ready env vddh sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmshort_n hold early ref vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ under 20 kohm, 0.2 us with 10 pF
+xmshort_p hold earlyb ref vddh sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmaverage_n hold readyb average vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmaverage_p hold ready average vddh sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xraverage average ref vss rppd w=0.5u l=97.5u b=0 $ 50 kohm
 
 .ends dunlink_envdet
