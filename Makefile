@@ -42,11 +42,11 @@ crossings: stimulus
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench.$$corner \
 	      > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	    cat build/crossings/$$bench.$$corner.log; \
 	  done; \
-	  signoff sim crossings/crossings.toml downlink --corner $$corner --at tank_vpk=1 \
+	  signoff sim crossings/crossings.toml downlink --corner $$corner -j 1 --at tank_vpk=1 \
 	    --out build/crossings/downlink.$$corner > build/crossings/downlink.$$corner.log 2>&1 || status=1; \
 	  cat build/crossings/downlink.$$corner.log; \
 	done; \
