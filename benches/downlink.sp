@@ -31,9 +31,9 @@ xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
 crx rx 0 50f
 
 * Gear damps the two resonators numerically and would shorten the link's response, so the
-* trapezoidal rule is used at 1 ns steps.
+* trapezoidal rule is used. Its 2.5 ns steps moved no figure by a tenth of its margin against 1 ns.
 .options method=trap
-.tran 1n {tstop} 0 1n
+.tran 2.5n {tstop} 0 2.5n
 
 .csparam tdown = {tdown}
 .csparam tquiet = {tdown - 3u}
