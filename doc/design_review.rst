@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
 corner. The table keeps each fault that held, the fix we built, and the bench and row that cover it.
 Rows R8 and R9 came from a second reading of the plan and were checked here by simulation or by test.
-"Now" gives the state of the covering rows in run B of the README, on the schematic at tt, ss_cold and ff_hot.
+Rows R10 to R18 came from a review of the first circuit. "Now" gives the state of the covering rows in
+run C of the README, at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -31,28 +32,28 @@ Rows R8 and R9 came from a second reading of the plan and were checked here by s
      - Divider caps of 0.35 pF and 0.05 pF put about 0.83 of the node on the gate. The step
        at 1 V is held to 50 mV and the 1 V word is decoded on 10 mismatch samples.
      - envelope_step, downlink_decode_mismatch, comparator_trip_mismatch (30 samples)
-     - met, 57 mV at worst
+     - met, 54.1 mV at worst
    * - R3
      - 10 um of lv off-width leaks 130 to 360 nA at ff_hot against the 100 nA limit.
      - high
      - The VDDL gating, the shifter inputs and the rx_data stage use hv devices. No lv device is used.
      - powerdown bench at 85 C and maximum supplies, VDDL and VDDH currents printed apart (powerdown_current)
-     - met, 1.3 nA at ff_hot
+     - met, 2.3 nA at ff_hot
    * - R4
      - Switches of 0.45 um driven rail to rail from VDDH exceed the hv gate rating, which holds at 3.3 V
        only from L = 0.6 um (NMOS) and 0.5 um (PMOS).
      - high
      - Every hv NMOS whose gate sees VDDH has L of at least 0.6 um, every such PMOS at least 0.5 um.
      - hv_vgs_max_v printed by the uplink and system benches, held to 3.6 V (hv_gate_uplink, hv_gate_system)
-     - misses at ff_hot, 3.634 V against 3.6 V
+     - met, 2.91 V at ff_hot (see R10)
    * - R5
      - A switch opened fast at the node's positive peak drives its drain to -2.95 V and dumps charge into
        the substrate, and one opened at the negative peak leaves the drain near 2.95 V.
      - medium
      - The last driver stage moves the gates over about 300 ns, so the opening channel clamps the drain
        near ground at any phase. The uplink bench opens code 15 at both peaks.
-     - uplink bench (off_drain_peak); the substrate-tie rule script waits for the drawn bank
-     - off_drain_peak met, 2.73 V; rule script not built
+     - uplink bench (off_drain_peak), the project's LU.b script on the drawn bank (make rules)
+     - met, 2.89 V; every N+ area within 4 um of a tie
    * - R6
      - With VDDH up first and VDDL absent, no shifter input can pull down, so a latch settles by mismatch
        and may close code 15 or start the bias.
@@ -60,7 +61,7 @@ Rows R8 and R9 came from a second reading of the plan and were checked here by s
      - Every shifter is a full latch tipped to its low state by its load ratio and a keeper (the enable
        shifter also by two small capacitors), which draw nothing once VDDL is up.
      - supply bench, both orders, 5 mismatch samples (supply_gates_low, supply_bias_off)
-     - met, 0.11 V and under 2 nA
+     - met, 0.092 V and 21 nA
    * - R7
      - At the top level ref sits near 0 V after power-down, so the comparator resolves a large step and
        not the 50 mV step that the enable row means.
@@ -68,7 +69,7 @@ Rows R8 and R9 came from a second reading of the plan and were checked here by s
      - The startup bench holds bias, detector and comparator, keys the tank every 0.5 us from before en,
        and takes the later of the reference current within 2% and the output following every step.
      - startup bench (enable_time)
-     - met, 4.81 us at worst
+     - met, 2.18 us at worst
    * - R8
      - The ref hold switch keeps env and ref together until ready. If ready comes after 5 us, a 50 mV
        step just before it is not seen, while a bench of bias and comparator alone still passes.
@@ -76,7 +77,7 @@ Rows R8 and R9 came from a second reading of the plan and were checked here by s
      - ready is made from a copy of the reference current charging a cap_cmim and rises 2.2 to 4.0 us
        after en. The startup bench includes the detector's filter, hold switch and the real ready.
      - startup bench (enable_time)
-     - met, 4.81 us at worst
+     - met, 2.18 us at worst
    * - R9
      - With an idle carrier env equals ref, so offset and hysteresis set rx_data. Parts with opposite
        offsets show preambles that differ by about four bits, so counting zeros cannot find the word,
@@ -87,3 +88,70 @@ Rows R8 and R9 came from a second reading of the plan and were checked here by s
        carrier and the early preamble.
      - tests of the decoder with both idle levels and with a word starting with 0
      - passes
+   * - R10
+     - A closed switch held its gate at VDDH while its drain swung 34 mV below ground, 3.634 V from
+       gate to drain at ff_hot.
+     - medium
+     - The shifter and driver of each bit run from a rail one threshold below VDDH, which is also the
+       gates' high level (about 2.05 V at ss_cold and 2.8 V at ff_hot). The switches widened from 4 to
+       6 um, so Ron stays near 430 ohm at ss_cold. The benches read every driver device's gate against
+       its other terminals, shifter nodes included.
+     - hv_gate_uplink, hv_gate_system at every corner
+     - met, 2.91 V at ff_hot
+   * - R11
+     - The powerdown bench held en low from t = 0, so it never showed a running part powering down.
+     - medium
+     - The bench runs the receiver with a 2 V carrier and code 15 closed, drops en, data and code,
+       removes the carrier and takes the current 30 to 50 us later.
+     - powerdown_current
+     - met, 2.3 nA at ff_hot
+   * - R12
+     - enable_us was read from excursions every 0.5 us, up to 1 us late, with 4% margin at tt.
+     - medium
+     - The startup bench runs 20 times with the keying shifted by 0.1 us. Project rows hold 4.5 us at
+       every corner and on 5 mismatch samples.
+     - enable_time, enable_time_margin, enable_time_mismatch
+     - met, 2.18 us at ss_cold and 1.87 us on 5 samples
+   * - R13
+     - refloop printed the loop gain at 1 kHz alone.
+     - low
+     - loop_gain is the largest gain over the sweep from 1 Hz to 1 GHz.
+     - reference_stability
+     - met, 0.559
+   * - R14
+     - CI took 33.7 minutes on 8 cores and 175 CPU-minutes.
+     - medium
+     - The downlink bench steps at 2.5 ns with the trapezoidal rule. At tt and 1 V this moved env_step_mv by -0.27 mV against a 7.0 mV margin, margin_mv by -0.08 mV and the decoder latency by +0.004 us against 1 ns steps.
+     - the README's CI record
+     - missed, 52 minutes and 238 CPU-minutes for the models run alone in run C (ci_time in pending)
+   * - R15
+     - rx_data toggles while the bank modulates.
+     - low
+     - The README's pin table says that rx_data is not valid while data toggles.
+     - README pin table
+     - documented
+   * - R16
+     - The benches probed drains inside the bank's unit instances, and the extracted bank is flat.
+     - high
+     - The bank is written flat with drains named at its own level (d3_0_p), and the layout labels each
+       drain so that the extraction keeps the names. The uplink and system benches count the drains they
+       find and void their drain figures below 30.
+     - uplink and system benches on the extracted bank (drains_found)
+     - met, 30 of 30 drains found on the extracted bank
+   * - R17
+     - off_drain_max_v improves when an opening fails to clamp, and faster drawn edges make that
+       likelier.
+     - high
+     - The benches print off_drain_min_v, held to -0.3 V by project rows. The gate lines move fast to
+       within a threshold and then follow a 1 us tail, with the extracted gate-line capacitance taken
+       into the per-bit line caps. No NWell ring is drawn, because the drains never forward-bias their
+       junctions.
+     - open_drain_low_uplink, open_drain_low_system at every corner
+     - met, -0.22 V at ff_hot
+   * - R18
+     - At the crossings the reference was released by a timer at whatever level the keyed carrier had,
+       and the envelope settled about 4 us after en at ss, -20 C and high supplies.
+     - high
+     - Boosted followers pre-charge hold and ref until a local timer ends the pre-charge at about half the ready delay. ref then averages hold through 50 kohm until ready, so it is released on the mean of the envelope. The gate bias takes four times the current, so the envelope settles within about 1 us of en.
+     - enable_time at every corner and three project rows at the crossing points
+     - met, 2.38 us at worst (ss, -20 C, high supplies); crossings in doc/crossings.md
