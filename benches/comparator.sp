@@ -19,7 +19,11 @@ vsuph vddh 0 {vddh}
 ven en_s 0 pwl(0 0 1u 0 1.005u {vdd})
 ren en_s en 1k
 xbias en ibdet ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
-xdetload ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* The detector's four gate bias diodes
+xdetload1 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdetload2 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdetload3 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdetload4 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * INPUTS
 * The triangle is used by the first run, and the steps by the second, which moves them past the

@@ -25,8 +25,8 @@ xdecap rail vss cap_cmim w=18u l=18u $ 0.5 pF
 * and the keeper then holds it there. Nothing draws current once VDDL is up.
 xpull_a shift_a sel vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 94 uA at 1.08 V, 3x load_a at ss
 xpull_b shift_b sel_n vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 47 uA at 1.08 V, ss
-xload_a shift_a shift_b rail rail sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 66 uA/um at 3.0 V, ss
-xload_b shift_b shift_a rail rail sg13_hv_pmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 11 uA/um at 3.0 V, ss
+xload_a shift_a shift_b rail rail sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 26 uA/um at the 2.05 V rail, ss
+xload_b shift_b shift_a rail rail sg13_hv_pmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 4 uA/um at the 2.05 V rail, ss
 xkeep shift_b shift_a vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * A fast fall of shift_a kicked the floating shift_b 0.5 V below ground through load_b. The caps

@@ -123,7 +123,7 @@ run C of the README, at tt, ss_cold and ff_hot.
      - medium
      - The downlink bench steps at 2.5 ns with the trapezoidal rule. At tt and 1 V this moved env_step_mv by -0.27 mV against a 7.0 mV margin, margin_mv by -0.08 mV and the decoder latency by +0.004 us against 1 ns steps.
      - the README's CI record
-     - missed, 52 minutes and 238 CPU-minutes for the models run alone in run C (ci_time in pending)
+     - missed, 53.7 minutes and 247 CPU-minutes in run D (ci_time in pending)
    * - R15
      - rx_data toggles while the bank modulates.
      - low

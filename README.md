@@ -56,7 +56,7 @@ Every figure below is the worst of tt, ss_cold and ff_hot in run C. The uplink r
 | enable_time_slow_hot_low (project) | startup.enable_us | at most 5 us, ss, 85 C, 1.08 V, 3.0 V | 1.78 us | 3.22 us | schematic |
 | enable_time_slow_cold_high (project) | startup.enable_us | at most 5 us, ss, -20 C, 1.32 V, 3.6 V | 2.38 us | 2.62 us | schematic |
 
-Run C is `signoff run signoff/dunlink.toml` on commit 991fff4 and `signoff run signoff/dunlink_bank.toml` on the bank, drivers and bench of commit 0bc657a. The bank's run ended SIGNOFF PASS (zero DRC errors, LVS matched, bank_step met at every corner and the substrate-tie fault caught). The models run met every row but model_depth. It ended SIGNOFF FAIL only because signoff/pending still named the two hv gate rows, which that run met, and the next commit removed them. The crossings of the specification's ranges were run once outside CI and are recorded in `doc/crossings.md`.
+Run D, the CI run below, gave every figure of run C again. Run C is `signoff run signoff/dunlink.toml` on commit 991fff4 and `signoff run signoff/dunlink_bank.toml` on the bank, drivers and bench of commit 0bc657a. The bank's run ended SIGNOFF PASS (zero DRC errors, LVS matched, bank_step met at every corner and the substrate-tie fault caught). The models run met every row but model_depth. It ended SIGNOFF FAIL only because signoff/pending still named the two hv gate rows, which that run met, and the next commit removed them. The crossings of the specification's ranges were run once outside CI and are recorded in `doc/crossings.md`.
 
 ## The drawn bank
 
@@ -73,7 +73,7 @@ make sim     # main job: the whole exchange (downlink word, then uplink word) at
 make test    # the whole of CI: installs, rebuilds the generated files, signs off and runs the unit tests
 ```
 
-`make test` runs `bash .ci/run`, which took CI_WALL on 8 cores and CI_CPU CPU-minutes (user time) in run D, a clean clone of CI_COMMIT, against the aim of 30 minutes and about 120 CPU-minutes. CI_BREAKDOWN `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn bank, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
+`make test` runs `bash .ci/run`, which took 53.7 minutes on 8 cores and 247 CPU-minutes (user time) in run D, a clean clone of commit 66ba2e7 with an empty HOME, against the aim of 30 minutes and about 120 CPU-minutes. Both are missed and stay in `signoff/pending` as ci_time. The drawn bank brings 120 transistors (60 of them dummy fingers) into every link bench, so the 19 downlink runs took 129 CPU-minutes even at 2.5 ns steps, the three system runs 67 (29 minutes for ss_cold alone) and the 11 startup runs of 20 shifts each 31. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn bank, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
 
 The project needs:
 

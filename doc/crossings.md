@@ -31,11 +31,15 @@ The receive-path figures below come from `make crossings CROSSING_BENCHES="compa
 | downlink, 1 V | env_step_mv | at least 50 mV | 55.8 | 55.2 | 57.9 | 58.2 | 55.2 |
 | downlink, 1 V | latency_us | at most 0.5 us | 0.40 | 0.42 | 0.37 | 0.43 | 0.34 |
 | downlink, 1 V | margin_mv | | 23.6 | 23.3 | 24.6 | 23.8 | 23.9 |
-| uplink | all | | not run here | not run here | not run here | not run here | not run here |
+| uplink | step_pct | at least 5 % | 7.64 | 7.76 | 7.50 | 8.78 | 6.39 |
+| uplink | efficiency_pct | at least 65 % | 87.1 | 87.1 | 87.2 | 87.2 | 87.1 |
+| uplink | off_drain_max_v | at most 3.3 V | 2.89 | 2.88 | 2.90 | 2.91 | 2.87 |
+| uplink | off_drain_min_v | at least -0.3 V | -0.224 | -0.222 | -0.187 | -0.199 | -0.220 |
+| uplink | hv_vgs_max_v | at most 3.6 V | 2.78 | 2.75 | 2.71 | 2.73 | 2.75 |
 
-The comparator's trip excursion here is its nominal value. The row on it holds 30 mismatch samples at the three corners, which these runs do not repeat.
+The comparator's trip excursion here is its nominal value. The row on it holds 30 mismatch samples at tt, which these runs do not repeat.
 
-The uplink bench was not run here. It still probes the drains as `xdut.xbank.xbit0_0.drain_p`, and the bank is now flat with its drains named `d0_0_p`, so at ff_hot_low it stopped with `RHS "v(xdut.xbank.xbit0_0.drain_p)" invalid` and 178 more errors (a run of the full target before it was narrowed). The uplink column waits for the rewritten bench.
+The uplink figures come from `signoff sim` of the uplink bench at the same five corners on commit 2352ee4, whose bank and drivers are the final ones. That run took the bank as its schematic, without the drawn gate-line wiring (10 to 68 fF a line, about a tenth of each line's 0.46 pF), so its gate tails are slightly faster and its open-drain figures slightly lower than on the extracted bank. Nothing missed a limit. An earlier try of the uplink bench at ff_hot_low, before the bench was rewritten for the flat bank, stopped on its old probe names.
 
 ## Before the fix
 
