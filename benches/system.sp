@@ -63,6 +63,7 @@ echo "tank_measured_vpk = $&tank_max"
 * Switch and driver voltages, and bit 3 drains once opened
 * A drain name that the netlist lacks leaves the placeholder in place, so the drains found are
 * counted, and fewer than 30 voids every drain figure.
+let first_open = 0
 meas tran first_open when v(xdut.g3)=1 fall=1 from=$&tup_cs >> measures.txt
 let open = (time ge first_open) and (v(xdut.g3) lt 0.5)
 let hv_vgs_max_v = 0
@@ -113,6 +114,10 @@ end
 if drains_found lt 30
   echo "found $&drains_found of the 30 drains"
   let hv_vgs_max_v = 99
+  let off_drain_min_v = -99
+end
+if first_open lt tup_cs
+  echo "bit 3 never opened during the uplink word"
   let off_drain_min_v = -99
 end
 echo "off_drain_min_v = $&off_drain_min_v"

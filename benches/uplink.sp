@@ -109,6 +109,11 @@ let step_pct = 100 * (irms_code8 / irms_code0 - 1)
 let efficiency_pct = 100 * pload / pprim
 
 * Openings against the tank_p peaks
+* A failed measure keeps these placeholders, which void the opening figures below.
+let mid_neg = 0
+let mid_pos = 0
+let peak_neg = 1
+let peak_pos = 1
 meas tran mid_neg when v(xdut.g3)=$&vopen fall=1 from=$&topen_neg >> measures.txt
 meas tran mid_pos when v(xdut.g3)=$&vopen fall=1 from=$&topen_pos >> measures.txt
 let tfrom = mid_neg - period / 2
