@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/dunlink.toml
 
-.PHONY: all sim test unit signoff gmid stimulus link clean
+.PHONY: all sim test unit signoff gmid stimulus link clean rules layout layout-png crossings
 
 all: unit
 
@@ -30,10 +31,7 @@ benches/frames.inc: benches/manchester.py
 link:
 	$(PYTHON) tools/link.py
 
-PYTHON_EXE ?= /opt/eda/bin/python3
-
 # Own LU.b and wide-metal spacing on the drawn bank
-.PHONY: rules
 rules:
 	$(PYTHON_EXE) layout/rules.py build/gds/dunlink_bank.gds dunlink_bank
 
@@ -41,7 +39,6 @@ clean:
 	rm -rf build
 
 # Drawn bank; the PNG needs KLayout's Python ($PYTHON_EXE)
-.PHONY: layout layout-png
 layout:
 	$(PYTHON) layout/dunlink_bank.py
 
@@ -52,7 +49,6 @@ layout-png: layout
 CROSSINGS := ff_hot_low ss_hot_low ss_cold_high ff_rc_wcs ss_rc_bcs
 CROSSING_BENCHES := uplink comparator refstart refloop startup
 
-.PHONY: crossings
 crossings: stimulus
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \

@@ -143,8 +143,9 @@ run C of the README, at tt, ss_cold and ff_hot.
        likelier.
      - high
      - The benches print off_drain_min_v, held to -0.3 V by project rows. The gate lines move fast to
-       within a threshold and then follow a 1 us tail, with the extracted gate-line capacitance taken
-       into the per-bit line caps. No NWell ring is drawn, because the drains never forward-bias their
+       within a threshold and then follow a 1 us tail. The per-bit line caps were sized from an
+       estimate and checked by hand against the extracted wiring (19 to 68 fF a line): with about
+       20 fF of gate a switch the four lines come to 0.46 to 0.48 pF, so one rhigh length stands. No NWell ring is drawn, because the drains never forward-bias their
        junctions.
      - open_drain_low_uplink, open_drain_low_system at every corner
      - met, -0.22 V at ff_hot
