@@ -2,7 +2,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/dunlink.toml
 
-.PHONY: all sim test unit signoff gmid stimulus link clean rules layout layout-png crossings
+.PHONY: all sim test unit signoff gmid stimulus link clean rules layout layout-png crossings \
+	sweep-depth sweep-ber
 
 all: unit
 
@@ -44,6 +45,13 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/dunlink_bank.gds doc/bank_layout.png
+
+# Long sweeps outside CI, recorded in doc/sweeps with the commit that made them
+sweep-depth: layout
+	$(PYTHON) tools/sweeps.py depth
+
+sweep-ber: stimulus
+	$(PYTHON) tools/sweeps.py ber
 
 # Shortest bench of each block at the crossings of the ranges, once and outside CI
 CROSSINGS := ff_hot_low ss_hot_low ss_cold_high ff_rc_wcs ss_rc_bcs
