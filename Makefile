@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/dunlink.toml
 
 .PHONY: all sim test unit signoff gmid stimulus link clean rules layout layout-png crossings \
-	sweep-depth sweep-ber
+	sweep-depth sweep-ber datasheet
 
 all: unit
 
@@ -52,6 +52,11 @@ sweep-depth: layout
 
 sweep-ber: stimulus
 	$(PYTHON) tools/sweeps.py ber
+
+# Datasheet rows and plots from the signoff run in build/signoff and the sweeps in doc/sweeps;
+# RUN names that run, for example RUN="run F, bash .ci/run on a clean clone of 1234abc"
+datasheet:
+	$(PYTHON) tools/datasheet.py --run "$(RUN)"
 
 # Shortest bench of each block at the crossings of the ranges, once and outside CI
 CROSSINGS := ff_hot_low ss_hot_low ss_cold_high ff_rc_wcs ss_rc_bcs

@@ -1,0 +1,112 @@
+# dunlink datasheet
+
+dunlink is the uplink load modulator and downlink ASK receiver of an implanted neural recorder, placed beside the power-receiver PMIC on IHP SG13G2. For the uplink, a 4-bit split-half cap_cmim bank detunes the 13.56 MHz secondary tank, so the reader sees a step of at least 5% in its coil current while the link keeps at least 65% efficiency. For the downlink, a source-follower envelope detector and a hysteretic comparator slice the reader's 20% ASK at 250 kb/s into rx_data.
+
+Every block is transistors on the kit's hv devices, and the bank is drawn and extracted. Figures come from signoff runs at three corners (tt at 1.2 V, 3.3 V and 27 C, ss_cold at 1.08 V, 3.0 V and -20 C, ff_hot at 1.32 V, 3.6 V and 85 C), from the Python model, and from sweeps outside CI.
+
+## Block diagram
+
+```
+            tank_p ───────────────┬──────────────────────┬──────────── to PMIC rectifier
+                                  │                      │
+ code[3:0] ─┐   ┌─────────────┐   │  ┌────────────────┐  │  ┌──────────────┐   ┌─────────────┐
+ data ──────┼──▶│ dunlink_    │══▶│  │ dunlink_bank   │  ├─▶│ dunlink_     │──▶│ dunlink_    │──▶ rx_data
+ en ────────┘   │ lsdrv (x4)  │ g[3:0] (2 x 15 units) │  │  │ envdet       │env│ comp        │   (VDDL)
+   (VDDL)       └─────────────┘   │  └────────────────┘  │  │ (2 followers,│ref│ (hysteresis)│
+                                  │                      │  │  hold, RC)   │   └─────────────┘
+            tank_n ───────────────┴──────────────────────┴─▶└──────────────┘         ▲
+                                                                    ▲ bias            │ bias
+ en ──▶ level shift ──▶ dunlink_bias (beta multiplier + start-up) ──┴─────────────────┘
+```
+
+| block | contents |
+|---|---|
+| dunlink_bank | 15 units a half, each a 0.6 pF cap_cmim in series with a grounded hv NMOS, binary weighted 1, 2, 4, 8 |
+| dunlink_lsdrv | one a bit: en AND data AND code on VDDL, a latching level shifter and a two-stage driver on a rail one threshold below VDDH, and a gate edge network |
+| dunlink_envdet | capacitively coupled hv source followers into a 1 pF hold, a 50 kohm and 1.5 pF filter to env, and ref averaged from env through 1.5 Mohm |
+| dunlink_comp | hv PMOS input pair with internal positive feedback, VDDL output stage |
+| dunlink_bias | hv beta multiplier with an rppd resistor, start-up, enable shifter and a local ready timer |
+
+The whole receive path draws 12.4 uA at tt.
+
+## Pins and supplies
+
+| pin | domain | direction | function |
+|---|---|---|---|
+| tank_p, tank_n | tank | inout | secondary tank nodes, each swinging about ground |
+| vddl | 1.08 to 1.32 V | supply | pin logic, shifter inputs, rx_data output stage |
+| vddh | 3.0 to 3.6 V | supply | switch drivers, detector, comparator core, reference |
+| vss | 0 V | supply | ground and substrate |
+| en | VDDL | in | 1 enables the receive path, 0 is power-down with every switch open |
+| code0 to code3 | VDDL | in | modulation depth, binary, code 0 adds nothing |
+| data | VDDL | in | uplink bit, 1 closes the units selected by code |
+| rx_data | VDDL | out | sliced envelope, 1 above the slicing reference, 0 in power-down |
+
+rx_data is not valid while data toggles, because the receiver then slices the tank's own load modulation. It is also undefined during the idle carrier and the first preamble bits, where the comparator's offset and hysteresis set its level.
+
+## Frame timing
+
+| event | time |
+|---|---|
+| en to ready (inside the block) | 2.2 us (ff_hot) to 3.7 us (ss_cold) |
+| en to reference within 2% and the comparator resolving 50 mV | 2.38 us at worst (ss_cold, both supplies high) |
+| idle carrier after en | 10 us |
+| preamble | 14 zeros, 56 us, which settle ref |
+| start bit | one 1, 4 us |
+| word | 16 bits, MSB first, 64 us |
+| decoder latency from the tank envelope's edge | 0.44 us at worst (ss_cold, 1 V), of 0.5 us allowed |
+
+Manchester coding follows IEEE 802.3 (a 1 rises at mid-bit) in both directions at 250 kb/s. On the downlink, the low half-bit carries 0.8 of the full carrier. On the uplink, data carries the coded word and a 1 on data closes the units that code selects, so the reader sees its coil current step with every level of data. The decoder aligns on the start bit from rx_data alone and reads each half-bit at its middle.
+
+## Devices and supplies
+
+- **hv devices throughout.** Every transistor is sg13_hv_nmos or sg13_hv_pmos, the VDDL gating and shifter inputs included. At 1.08 V they switch with about 0.3 V of overdrive, and they leak about a hundred times less than lv devices at 85 C, so power-down reads 2.3 nA at 85 C and the top of both supplies.
+- **VDDH above the gate rating.** The kit rates the hv gate at 3.3 V at 27 C, from L = 0.6 um for the NMOS and 0.5 um for the PMOS, while VDDH reaches 3.6 V. The drivers therefore run from a rail one threshold below VDDH, which is also the switch gates' high level (2.05 V at ss_cold, 2.4 V at tt, 2.8 V at ff_hot). A closed switch keeps its gate-drain voltage inside the rating while its drain swings below ground. Every bench that switches the bank reads the largest gate-source and gate-drain voltage of every hv device, and the worst is 2.91 V (ff_hot).
+- **Open switches.** An open drain swings with its tank node through the unit cap, about the charge left when the switch opened. The gate edge network holds each opening switch in the channel for about 1 us, so the drain clamps near ground while the tank recovers. An open drain then peaks at 2.89 V (ss_cold), under the 3.3 V rating, and never falls below -0.22 V (ff_hot), so no drain junction injects into the substrate.
+- **Switch size.** Each switch is 6 um wide in two fingers at L = 0.6 um, for 384 ohm closed at tt and 425 ohm at the 2.05 V gate level of ss_cold. Against the 19.4 kohm of the 0.606 pF unit at 13.56 MHz that keeps a closed unit's Q near 50. In the model at k = 0.17, the closed switches cost 0.7 points of efficiency at code 8 and 1.2 at code 15 against ideal switches, and none at code 0. The open switch adds 8.5 fF from drain to ground, so an open unit is 8.4 fF across its node, and code 0 hardly loads the tank. A wider switch would lower Ron further but add to the gate line, which the edge network must slow.
+- **cap_cmim** is used for the bank units, the detector's coupling dividers, the hold and filter caps, the driver rail decaps and the gate line caps. It has the best matching and the lowest parasitic to substrate of the kit's capacitors, and the bank's step rests on its ratio.
+- **rppd and rhigh.** rppd sets the beta multiplier's current (78 kohm) and forms the detector's filter (50 kohm) and reference averaging (50 kohm and 1.5 Mohm). rhigh gives the detector's gate bias (250 kohm each) and the 2.5 Mohm of each gate edge network, where its 1360 ohm a square keeps the resistors short.
+
+## Operating figures
+
+Each row gives the worst figure at each corner, its limit, and the least margin over the corners. A row marked (stretch) gates nothing. "transistors, extracted bank" means the bench holds the extracted bank with every other block as a schematic with estimated wire loads; signoff labels such a deck "on the schematic".
+
+<!-- rows: generated by make datasheet (tools/datasheet.py); do not edit by hand -->
+<!-- end of generated rows -->
+
+## Curves
+
+![depth against code](depth_vs_code.png)
+
+Depth against code at k = 0.04, 0.08 and 0.17 at a 3 V tank and tt: the model as lines, the extracted bank in a transient as points (`make sweep-depth`, doc/sweeps/depth.csv).
+
+![downlink at 1 V](downlink_1v.png)
+
+The downlink word at a 1 V tank, k = 0.04 and tt: tank, env and ref at the comparator, and rx_data.
+
+![uplink word](uplink_word.png)
+
+The primary current through the uplink word of the whole exchange at k = 0.17 and tt, code 8.
+
+![bit-error rate against k](ber_vs_k.png)
+
+The model's bit-error estimate against k, with the reader's drive set for a 1 V tank at k = 0.04 (`make sweep-ber`, doc/sweeps/ber.csv).
+
+![the drawn bank](bank_layout.png)
+
+The drawn bank, 290.3 x 175.6 um, with its ring of dummy units.
+
+## The model
+
+`model/dunlink_model.py` solves the link at 13.56 MHz as phasors. The primary is the 50 ohm source, the 4.165 ohm coil loss (Q = 90), the 4.4 uH coil and the 31.31 pF tuning cap, and the secondary reflects into it as (omega M)^2 over its own impedance. The secondary is the coil with its loss in series with the tank, which is C2, the 2178 ohm load, the rest of the top, and the bank. The bank is one branch a half per unit: the unit cap with its series resistance in series with the switch, which is Ron when closed and its off capacitance and loss when open, and a fixed part per half that holds the wiring and dummies. Depth is the primary current at a code over that at code 0, and efficiency is the load power over the power delivered to the primary, so coil, switch and capacitor loss all count.
+
+The model bench (`benches/model.py`) takes the unit from the extracted bank at the corner of the run. It drives the tank and one unit's drain in AC at 13.56 MHz, with the real drivers holding code 0 and then code 15, and solves the cap and switch from the drain's impedance and the drain's share of the tank. The fixed part is what the measured code-0 admittance leaves. The same bench then runs the extracted bank in the link through codes 0 to 15 in one transient (code 0 for 5 us from rest, then 2.5 us a code), and compares the two on depth at every code. The worst error over codes 1 to 15 was 17% of its allowance at tt (code 4, 2.66% in the model against 2.73% on transistors). The transistor reads slightly high because an open drain rectifies the tank swing and sits reverse-biased, where its junction is smaller than at the operating point of the AC run.
+
+The downlink part gives the envelope step at the comparator against the tank amplitude, from detector runs at 1, 2 and 3 V, and the tank amplitude against k from the link equations. The bit-error estimate takes the margin as half the step, less the untrimmed offset at three sigma (from a fixed-seed mismatch run of 30 samples of the comparator) and half the hysteresis. It counts 2 x bandwidth x bit time independent noise samples in a bit, each with the Gaussian probability of passing the margin. The noise comes from .noise of the detector and the comparator at their operating point, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise figure is therefore an estimate, and so is the bit-error rate.
+
+## What is not covered
+
+- No ESD structures are in the block. The tank pins are meant to sit behind the PMIC's own protection.
+- No periodic noise analysis, so the detector's noise while it conducts in the carrier's peaks is estimated from its quiescent operating point.
+- The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI, and every block met its limits there (`doc/crossings.md`).
+- The enable time within 2 us is a stretch row, missed by 0.18 us at ss_cold.
