@@ -7,6 +7,8 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SECTION = re.compile(r"^(\.lib\s+\S+\s+)(\w+)\s*$", re.IGNORECASE)
+OPTION = re.compile(r"^\.options?\s", re.IGNORECASE)
+SEED = re.compile(r"\bseed\s*=\s*\S+", re.IGNORECASE)
 MISMATCH_FAMILIES = ("mos_", "res_", "cap_")
 
 
@@ -30,15 +32,18 @@ def header(seed=None):
     if seed is None:
         return "\n".join(lines)
     out = []
+    seeded = False
     for line in lines:
         match = SECTION.match(line)
         if match and match.group(2).lower().startswith(MISMATCH_FAMILIES):
             line = f"{match.group(1)}{match.group(2)}_mismatch"
-        elif line.lower().startswith(".option seed"):
-            line = f".option seed={seed}"
+        elif OPTION.match(line) and SEED.search(line):
+            # signoff puts its [spice] options on the seed's line, so only the value is replaced
+            line = SEED.sub(f"seed={int(seed)}", line)
+            seeded = True
         out.append(line)
-    if not any(line.lower().startswith(".option seed") for line in out):
-        out.append(f".option seed={seed}")
+    if not seeded:
+        out.append(f".option seed={int(seed)}")
     return "\n".join(out)
 
 
