@@ -267,10 +267,8 @@ set wr_vecnames
 op
 let ready_v = v(ready)
 let early_v = v(xenvdet.early)
-let balance_v = v(env) - v(ref)
 echo "ready_v = $&ready_v"
 echo "early_v = $&early_v"
-echo "env_ref_v = $&balance_v"
 noise v(env, ref) vreader {points}
 setplot previous
 wrdata detector_noise.txt onoise_spectrum
@@ -366,6 +364,7 @@ def envelope_steps():
             raise MeasurementError(f"env against ref still moves before the key at {tank_vpk} V")
         steps.append(figures["step_v"])
         tanks.append(figures["tank_vpk"])
+        # comparator common mode from the smallest tank
         if reference is None:
             reference = figures["ref_v"]
     return steps, tanks, reference
@@ -374,7 +373,7 @@ def envelope_steps():
 def sweep_trips(common_mode, name, step, seed=None):
     run(name, offset_deck(common_mode, name, step), [], seed=seed)
     folder = workdir()
-    threshold = float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
+    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
     up = read_columns(folder / f"{name}_up.txt", ["input", "v(rx)"])
     down = read_columns(folder / f"{name}_down.txt", ["input", "v(rx)"])
     return (trip_point(up["input"], up["v(rx)"], threshold, rising=True),
@@ -382,8 +381,11 @@ def sweep_trips(common_mode, name, step, seed=None):
 
 
 def noise(common_mode):
-    figures = run("detector_noise", detector_noise_deck(), ["ready_v", "early_v", "env_ref_v"])
-    vddh = float(os.environ.get("SIGNOFF_VDDH", "3.3"))
+    # An estimate from .noise at the operating point without carrier. ngspice has no periodic noise
+    # analysis and its devices are silent in transient, so the followers conducting only at the
+    # carrier peaks is not seen.
+    figures = run("detector_noise", detector_noise_deck(), ["ready_v", "early_v"])
+    vddh = float(os.environ["SIGNOFF_VDDH"])
     if figures["ready_v"] < vddh / 2 or figures["early_v"] > vddh / 2:
         raise MeasurementError("the detector's operating point is not the ready state")
     folder = workdir()
@@ -453,6 +455,7 @@ def main():
         "ber_k004": bit_error_rate(receiver, tank),
         "ber_log10_k004": log10_bit_error_rate(receiver, tank),
     }
+    print("note: noise estimated from .noise at the detector's and comparator's operating points")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
