@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Downlink bit-error rate of the model at k = 0.04, from detector and comparator runs at one corner."""
 
+import csv
 import math
 import os
 import sys
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.dunlink_model import (Receiver, bit_error_rate, envelope_step,  # noqa: E402
-                                 log10_bit_error_rate, slicing_margin)
+                                 log10_bit_error_rate, slicing_margin, tank_against_coupling)
 from model.ngspice import SimulationError, run, workdir  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -458,6 +459,19 @@ def main():
     print("note: noise estimated from .noise at the detector's and comparator's operating points")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # Against k, for a reader drive that gives the smallest tank at k = 0.04. The bank's own 23 fF
+    # at code 0 is left out of the link here, because this bench does not hold the bank.
+    couplings = [round(0.04 + 0.01 * step, 2) for step in range(14)]
+    amplitudes = tank_against_coupling(0j, couplings, tank)
+    with open(workdir() / "ber.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["k", "tank_vpk", "env_step_mv", "margin_mv", "ber", "ber_log10"])
+        for k, amplitude in zip(couplings, amplitudes):
+            writer.writerow([k, f"{amplitude:.4f}", f"{envelope_step(receiver, amplitude) * 1e3:.3f}",
+                             f"{slicing_margin(receiver, amplitude) * 1e3:.3f}",
+                             f"{bit_error_rate(receiver, amplitude):.4g}",
+                             f"{log10_bit_error_rate(receiver, amplitude):.2f}"])
 
 
 if __name__ == "__main__":

@@ -216,7 +216,7 @@ def log10_bit_error_rate(receiver, tank_vpk):
     return min(math.log10(0.5), math.log10(samples) + norm.logsf(margin / receiver.noise_rms) / math.log(10))
 
 
-def tank_against_coupling(bank, couplings, tank_at_first, link=Link()):
+def tank_against_coupling(bank_admittance, couplings, tank_at_first, link=Link()):
     """Tank amplitude over k for a reader drive that gives tank_at_first at the first k.
 
     The power receiver holds the tank at the top of its range, so the amplitude is clipped there.
@@ -224,6 +224,6 @@ def tank_against_coupling(bank, couplings, tank_at_first, link=Link()):
     couplings = [checked("k", k) for k in couplings]
     if not couplings:
         raise ValueError("no coupling given")
-    per_volt = [abs(solve(k, bank.admittance(0), link).tank_voltage) for k in couplings]
+    per_volt = [abs(solve(k, bank_admittance, link).tank_voltage) for k in couplings]
     drive = tank_at_first / per_volt[0]
     return [min(TANK_RANGE[1], drive * value) for value in per_volt]

@@ -217,7 +217,7 @@ def test_garbled_receiver_fails():
 
 def test_tank_against_coupling_clips_at_the_top_of_the_range():
     bank = model.Bank(ideal_unit())
-    tanks = model.tank_against_coupling(bank, [0.04, 0.08, 0.17], 1.0)
+    tanks = model.tank_against_coupling(bank.admittance(0), [0.04, 0.08, 0.17], 1.0)
     assert tanks[0] == pytest.approx(1.0)
     assert all(value <= model.TANK_RANGE[1] for value in tanks)
     assert tanks[1] > 1.0
