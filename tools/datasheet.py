@@ -20,6 +20,7 @@ EXTRACTED_BANK = {"uplink", "downlink", "system", "rx", "powerdown", "supply"}
 MODEL = {"model": "model against the extracted bank", "model_ber": "model, from schematic blocks"}
 
 STYLE = dict(dpi=110)
+UPLINK_START = 138e-6                 # the system bench's uplink frame starts at 140 us
 
 
 # ROWS
@@ -159,12 +160,16 @@ def plot_depth(sweep, out):
 
 def plot_ber(sweep, out):
     rows = read_csv(sweep)
-    figure, axes = plt.subplots(figsize=(5.5, 3.0))
-    axes.plot([float(row["k"]) for row in rows], [float(row["ber_log10"]) for row in rows], "o-")
-    axes.axhline(-6, color="grey", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("k")
-    axes.set_ylabel("log10 bit-error rate (model)")
-    axes.grid(alpha=0.3)
+    couplings = [float(row["k"]) for row in rows]
+    figure, (margin_axes, rate_axes) = plt.subplots(2, 1, figsize=(5.5, 4.2), sharex=True)
+    margin_axes.plot(couplings, [float(row["margin_mv"]) for row in rows], "o-")
+    margin_axes.set_ylabel("slicing margin (mV)")
+    rate_axes.plot(couplings, [float(row["ber_log10"]) for row in rows], "o-")
+    rate_axes.axhline(-6, color="grey", linewidth=0.8, linestyle="--")
+    rate_axes.set_xlabel("k")
+    rate_axes.set_ylabel("log10 bit-error rate")
+    for axes in (margin_axes, rate_axes):
+        axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, **STYLE)
     plt.close(figure)
@@ -191,13 +196,27 @@ def plot_downlink(wave, out):
     plt.close(figure)
 
 
-def plot_uplink(wave, out):
+def carrier_peaks(time, signal, period=1 / 13.56e6):
+    """Largest magnitude in each carrier period, at the period's start."""
+    peaks, start, largest = [], time[0], 0.0
+    for t, value in zip(time, signal):
+        if t - start >= period:
+            peaks.append((start, largest))
+            start, largest = t, 0.0
+        largest = max(largest, abs(value))
+    return peaks
+
+
+def plot_uplink(wave, out, start=UPLINK_START):
     data = read_columns(wave)
-    time = [t * 1e6 for t in data["time"]]
+    picked = [(t, i) for t, i in zip(data["time"], data["iprim"]) if t >= start]
+    if not picked:
+        raise SystemExit(f"{wave}: nothing after {start * 1e6:g} us")
+    peaks = carrier_peaks(*zip(*picked))
     figure, axes = plt.subplots(figsize=(6, 2.8))
-    axes.plot(time, [value * 1e3 for value in data["iprim"]], linewidth=0.2)
+    axes.plot([t * 1e6 for t, _ in peaks], [value * 1e3 for _, value in peaks], linewidth=0.8)
     axes.set_xlabel("time (us)")
-    axes.set_ylabel("primary current (mA)")
+    axes.set_ylabel("primary current peak (mA)")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, **STYLE)
