@@ -19,44 +19,20 @@ Every block is a hand-written SPICE subcircuit in `cells/`, sized from the gm/ID
 
 ## Results
 
-Every figure below is the worst of tt, ss_cold and ff_hot in run C. The uplink rows and bank_step are taken on the extracted bank, with the other blocks as schematics with estimated wire loads (signoff labels such a mixed deck "on the schematic"). Every other row is on the schematics. The margin is the distance to the limit. Rows that are not met stand in `signoff/pending` with their reason, together with the parts of the specification that are not built yet (the model and its benches, the sweeps, the datasheet and the model fault).
+Every binding row of the specification is met at tt, ss_cold and ff_hot in RUNF. The full table, with each row's figure at each corner, its margin and whether it comes from the model, the schematic or the extracted bank, is in `doc/datasheet.md`, together with the main curves, the pins, the frame timing and the devices chosen. The uplink and link benches hold the extracted bank, with the other blocks as schematics with estimated wire loads (signoff labels such a mixed deck "on the schematic"). The smallest margins are these:
 
-| row | figure | limit | worst (corner) | margin | from |
-|---|---|---|---|---|---|
-| uplink_step | uplink.step_pct | at least 5 % | 6.51 % (ff_hot) | 1.51 points | extracted bank |
-| link_efficiency | uplink.efficiency_pct | at least 65 % | 86.88 % (ff_hot) | 21.9 points | extracted bank |
-| off_drain_peak | uplink.off_drain_max_v | at most 3.3 V | 2.89 V (ss_cold) | 0.41 V | extracted bank |
-| bank_step | bank.step_pct | at least 5 % | 6.54 % (ff_hot) | 1.54 points | extracted bank alone |
-| downlink_decode | downlink.bit_errors | 0 at 1, 2 and 3 V | 0 (every corner and amplitude) | slicing margin 23.4 mV (ff_hot, 1 V), decoder latency 0.44 us of 0.5 (ss_cold, 1 V) | schematic |
-| downlink_decode_mismatch | downlink.bit_errors | 0 on 10 samples at 1 V | 0 | slicing margin 23.7 mV (sample 4) | schematic |
-| envelope_step | downlink.env_step_mv | at least 50 mV | 54.1 mV (ff_hot) | 4.1 mV | schematic |
-| comparator_hysteresis | comparator.hysteresis_mv | at most 25 mV | 11.0 mV (ff_hot) | 14.0 mV | schematic |
-| comparator_trip_mismatch | comparator.trip_excursion_mv | at most 25 mV on 30 samples | 9.5 mV (tt, sample 27) | 15.5 mV | schematic |
-| enable_time | startup.enable_us | at most 5 us | 2.18 us (ss_cold) | 2.82 us | schematic |
-| enable_time_goal | startup.enable_us | at most 2 us (stretch) | 2.18 us (ss_cold) | missed by 0.18 us, gates nothing | schematic |
-| reference_startup | refstart.iref_ratio | 0.98 to 1.02 | 1.000 (every corner) | 0.02 | schematic |
-| reference_stability | refloop.loop_gain | at most 0.9 | 0.559 (ss_cold) | 0.341 | schematic |
-| powerdown_current | powerdown.idd_na | at most 100 nA at 85 C, 1.32 V, 3.6 V | 2.3 nA (ff_hot) | 97.7 nA | schematic |
-| rx_current | rx.idd_ua | at most 40 uA at tt | 12.4 uA (tt) | 27.6 uA | schematic |
-| main_function_typical | system.bit_errors | 0 at tt | 0 (tt) | | schematic, extracted bank |
-| main_function | system.bit_errors | 0 | 0 (every corner) | | schematic, extracted bank |
-| main_step_typical | system.step_pct | at least 5 % at tt | 7.88 % (tt) | 2.88 points | schematic, extracted bank |
-| main_step | system.step_pct | at least 5 % | 6.66 % (ff_hot) | 1.66 points | schematic, extracted bank |
-| model_depth | model.depth_error_ratio | at most 1 at tt | not built | | pending |
-| model_ber_goal | model_ber.ber_k004 | at most 1e-6 (stretch) | not built | | gates nothing |
-| hv_gate_uplink (project) | uplink.hv_vgs_max_v | at most 3.6 V | 2.91 V (ff_hot) | 0.69 V | extracted bank |
-| hv_gate_system (project) | system.hv_vgs_max_v | at most 3.6 V | 2.90 V (ff_hot) | 0.70 V | extracted bank |
-| open_drain_low_uplink (project) | uplink.off_drain_min_v | at least -0.3 V | -0.222 V (ff_hot) | 0.078 V | extracted bank |
-| open_drain_low_system (project) | system.off_drain_min_v | at least -0.3 V | -0.152 V (ff_hot) | 0.148 V | extracted bank |
-| supply_gates_low (project) | supply.gate_max_v | at most 0.3 V on 5 samples | 0.092 V (tt, sample 3) | 0.208 V | schematic |
-| supply_bias_off (project) | supply.iddh_ua | at most 1 uA on 5 samples | 0.021 uA (tt, sample 2) | 0.979 uA | schematic |
-| enable_time_margin (project) | startup.enable_us | at most 4.5 us | 2.18 us (ss_cold) | 2.32 us | schematic |
-| enable_time_mismatch (project) | startup.enable_us | at most 4.5 us on 5 samples | 1.87 us (tt, sample 4) | 2.63 us | schematic |
-| enable_time_fast_hot_low (project) | startup.enable_us | at most 5 us, ff, 85 C, 1.08 V, 3.0 V | 1.29 us | 3.71 us | schematic |
-| enable_time_slow_hot_low (project) | startup.enable_us | at most 5 us, ss, 85 C, 1.08 V, 3.0 V | 1.78 us | 3.22 us | schematic |
-| enable_time_slow_cold_high (project) | startup.enable_us | at most 5 us, ss, -20 C, 1.32 V, 3.6 V | 2.38 us | 2.62 us | schematic |
+HEADLINES
 
-Run D, the CI run below, gave every figure of run C again. Run C is `signoff run signoff/dunlink.toml` on commit 991fff4 and `signoff run signoff/dunlink_bank.toml` on the bank, drivers and bench of commit 0bc657a. The bank's run ended SIGNOFF PASS (zero DRC errors, LVS matched, bank_step met at every corner and the substrate-tie fault caught). The models run met every row but model_depth. It ended SIGNOFF FAIL only because signoff/pending still named the two hv gate rows, which that run met, and the next commit removed them. The crossings of the specification's ranges were run once outside CI and are recorded in `doc/crossings.md`.
+The crossings of the specification's ranges were run once outside CI and are recorded in `doc/crossings.md`.
+
+## The model
+
+`model/dunlink_model.py` solves the link at 13.56 MHz with the bank as one branch a half per unit (the unit cap in series with the switch, Ron when closed and its off capacitance and loss when open), and gives depth against code and k, link efficiency with coil, switch and capacitor loss, the envelope step at the comparator and a bit-error estimate. Two command benches feed it parameters simulated at the corner of the run:
+
+- `benches/model.py` (bench model) takes the unit from the extracted bank in AC at 13.56 MHz, then runs the extracted bank in the link through codes 0 to 15, and prints depth_error_ratio for model_depth.
+- `benches/model_ber.py` (bench model_ber) runs the detector at 1, 2 and 3 V, .noise of the detector and the comparator, and 30 fixed-seed mismatch samples of the comparator's trip points, and prints ber_k004 for the stretch row model_ber_goal. Its noise is an estimate from .noise at the operating point, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+`make sweep-depth` and `make sweep-ber` run the long sweeps outside CI and record them in `doc/sweeps/` with the commit that made them. The planted fault `tests/faults/bank_wiring.patch` wires one bit-3 unit to the bit-2 gate line in the layout and the schematic alike, and model_depth catches it.
 
 ## The drawn bank
 
@@ -82,27 +58,9 @@ The project needs:
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3 with numpy, scipy, pytest, matplotlib and gdstk (`requirements.txt`), and KLayout with its Python module (`$PYTHON_EXE`) for the PCells, the picture and the rule script.
 
-## Supplies and pins
-
-| pin | domain | direction | function |
-|---|---|---|---|
-| tank_p, tank_n | tank | inout | secondary tank nodes, each swinging about ground |
-| vddl | 1.08 to 1.32 V | supply | pin logic, shifter inputs, rx_data output stage |
-| vddh | 3.0 to 3.6 V | supply | switch drivers, detector, comparator core, reference |
-| vss | 0 V | supply | ground and substrate |
-| en | VDDL | in | 1 enables the receive path, 0 is power-down with every switch open |
-| code0 to code3 | VDDL | in | modulation depth, binary, code 0 adds nothing |
-| data | VDDL | in | uplink bit, 1 closes the units selected by code |
-| rx_data | VDDL | out | sliced envelope, 1 above the slicing reference, 0 in power-down; not valid while data toggles, because the receiver then slices the tank's own load modulation |
-
-rx_data is valid once ready has risen inside the block (2.2 to 3.7 us after en) and the preamble has settled the reference. During the idle carrier and the first preamble bits its level is set by the comparator's offset and hysteresis, so a receiver must not read it there.
-
-## Downlink frame
-
-Manchester coding follows IEEE 802.3 (a 1 rises at mid-bit) at 250 kb/s, and the low half-bit carries 0.8 of the carrier. The reader keeps an idle carrier for 10 us after en, then sends 14 preamble zeros, a start bit of 1 and the 16-bit word, MSB first. The decoder (`benches/manchester.py`) aligns on the start bit from rx_data alone: it is the first rising edge after a whole-bit low that ends a run of preamble half-bits. It reads each half-bit at its middle, and a bit is an error unless both halves match it. A start-bit edge more than 0.5 us behind the tank envelope's own edge fails the whole word.
-
 ## Documents
 
+- `doc/datasheet.md` is the datasheet: pins and supplies, frame timing, devices, every row at every corner, curves and the model.
 - `doc/design_review.rst` keeps the faults found in the plan, with their fixes and covering benches.
 - `doc/failures/` has a short note for each design failure met, with its cause and fix.
 - `doc/crossings.md` records the run at the crossings of the specification's ranges.

@@ -56,7 +56,7 @@ rx_data is not valid while data toggles, because the receiver then slices the ta
 | word | 16 bits, MSB first, 64 us |
 | decoder latency from the tank envelope's edge | 0.44 us at worst (ss_cold, 1 V), of 0.5 us allowed |
 
-Manchester coding follows IEEE 802.3 (a 1 rises at mid-bit) in both directions at 250 kb/s. On the downlink, the low half-bit carries 0.8 of the full carrier. On the uplink, data carries the coded word and a 1 on data closes the units that code selects, so the reader sees its coil current step with every level of data. The decoder aligns on the start bit from rx_data alone and reads each half-bit at its middle.
+Manchester coding follows IEEE 802.3 (a 1 rises at mid-bit) in both directions at 250 kb/s. On the downlink, the low half-bit carries 0.8 of the full carrier. On the uplink, data carries the coded word and a 1 on data closes the units that code selects, so the reader sees its coil current step with every level of data. The decoder (`benches/manchester.py`) aligns on the start bit from rx_data alone, as the first rising edge after a whole-bit low that ends a run of preamble half-bits. It reads each half-bit at its middle, and a bit is an error unless both halves match it. A start-bit edge more than 0.5 us behind the tank envelope's own edge fails the whole word.
 
 ## Devices and supplies
 
