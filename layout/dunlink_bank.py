@@ -89,7 +89,19 @@ def draw_devices():
         # KLayout calls the static copy cmim$1 and the like
         tops[0].name = f"bank_{name}"
         cells[name] = tops[0]
+    cells["dummy"] = dummy_switch(cells["switch"])
     return cells
+
+
+def dummy_switch(switch):
+    """The switch's gate fingers and Metal1 without its diffusion."""
+    # A dummy switch keeps the poly and metal pattern beside the edge units but has no active, so
+    # it extracts as no device. Each tied-off finger would otherwise cost every link bench a MOS.
+    cell = gdstk.Cell("bank_dummy")
+    for polygon in switch.polygons:
+        if (polygon.layer, polygon.datatype) in (GATPOLY, METAL1):
+            cell.add(polygon.copy())
+    return cell
 
 
 class Site:
@@ -133,7 +145,7 @@ def stack(site):
 
 def unit(cells, site, dummy):
     site.place(cells["cap"], 0.0, 0.0)
-    site.place(cells["switch"], SWITCH_X, SWITCH_Y)
+    site.place(cells["dummy" if dummy else "switch"], SWITCH_X, SWITCH_Y)
     # The tie is the ptap1 turned to lie along the rail
     site.place(cells["tie"], SWITCH_X + 1.13 + 3.0, TIE_Y, rotation=math.pi / 2)
     stack(site)
@@ -147,9 +159,10 @@ def unit(cells, site, dummy):
     for k in range(4):
         site.switch_rect(CONT, 0.54 + 0.34 * k, -0.56, 0.70 + 0.34 * k, -0.40)
     site.switch_rect(METAL1, 0.49, -0.61, 1.77, -0.35)
-    site.switch_rect(THICKGATEOX, -0.27, -1.2, 2.53, -0.4)
 
-    if dummy:
+    if not dummy:
+        site.switch_rect(THICKGATEOX, -0.27, -1.2, 2.53, -0.4)
+    else:
         # Gate to source, drain to the rail, top plate to the bottom plate beside the MIM
         site.switch_rect(METAL1, 0.07, -0.61, 0.23, 0.1)
         site.switch_rect(METAL1, 0.07, -0.61, 0.60, -0.35)
