@@ -31,9 +31,10 @@ xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
 crx rx 0 50f
 
 * Gear damps the two resonators numerically and would shorten the link's response, so the
-* trapezoidal rule is used. Its 2.5 ns steps moved no figure by a tenth of its margin against 1 ns.
-.options method=trap
-.tran 2.5n {tstop} 0 2.5n
+* trapezoidal rule is used. Against 2.5 ns at reltol 1e-4, its 3 ns steps at 1e-3 with KLU lowered
+* env_step_mv by at most 0.22 mV (a tenth of its margin is 0.41 mV) at tt, ss_cold and ff_hot.
+.options method=trap reltol=1e-3 klu
+.tran 3n {tstop} 0 3n
 
 .csparam tdown = {tdown}
 .csparam tquiet = {tdown - 3u}

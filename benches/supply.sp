@@ -38,6 +38,8 @@ rcode3 vddl_s code3 1k
 xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
 crx rx 0 50f
 
+* KLU left every figure as it was to four digits at tt, ss_cold and ff_hot.
+.options klu
 .tran 2.5n {tstop} 0 2.5n
 
 .control
