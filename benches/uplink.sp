@@ -52,6 +52,8 @@ crx rx 0 50f
 
 * Gear at 2.5 ns steps adds enough numerical loss to the two Q = 90 resonators to read the code-8
 * step 2.7 points high on the bare link, and 0.25 ns brings that error under 0.1 point.
+* KLU moved no figure by more than 0.4 mV or 0.001 point at tt, ss_cold and ff_hot.
+.options klu
 .tran 0.25n {tstop} 0 0.25n
 
 .control
