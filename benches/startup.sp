@@ -9,7 +9,9 @@ dunlink startup: enable to a settled reference and a resolving receiver
 .param tank_vpk = 1
 .param ten = 1u
 .param tphase = 0
-.param tstop = {ten + 8u}
+* The run ends 6 us after en, which still reads an enable time of up to 5.5 us. Ended there, the
+* runs of 8 us gave the same enable time at tt, ss_cold and ff_hot.
+.param tstop = {ten + 6u}
 
 * TANK
 vdip dip 0 pulse(0 0.2 {tphase + 0.5u} 10n 10n 490n 2u)
