@@ -36,7 +36,10 @@ crx rx 0 50f
 
 * Gear damps the two resonators numerically and reads the uplink step about 2.7 points high at
 * 2.5 ns steps. The trapezoidal rule at 1 ns reads it within 0.3 point of a 0.1 ns run.
-.options method=trap
+* The default Sparse solver factors this circuit about seven times slower at -20 C than at 27 C, so
+* KLU is used. With reltol 1e-3 it moved no figure by more than 0.005 point or 2 mV at tt, ss_cold
+* and ff_hot.
+.options method=trap reltol=1e-3 klu
 .tran 1n {tstop} 0 1n
 
 .csparam tdown = {tdown}
