@@ -38,7 +38,7 @@ The crossings of the specification's ranges were run once outside CI and are rec
 
 ![dunlink_bank](doc/bank_layout.png)
 
-`layout/dunlink_bank.py` draws the bank in 290.3 x 175.6 um (50,978 um2). Each half is three rows of five units, every bit is spread symmetrically about the centre unit, and the tank_n half is the mirror image of the tank_p half. A ring of 30 dummy units, with every terminal on vss, surrounds the array. Each switch has its own substrate tie, so every part of every N+ area lies within 4 um of a tie, and a p+ ring closes the array. The tank lines run on TopMetal1 and never cross the gate lines, which run on Metal2 and Metal3. `make layout` builds `build/gds/dunlink_bank.gds` (no GDS is committed), `make layout-png` remakes the picture above, and `make rules` runs the project's own measurement of LU.b and of the wide-metal spacing rule (`layout/rules.py`).
+`layout/dunlink_bank.py` draws the bank in 290.3 x 175.6 um (50,978 um2). Each half is three rows of five units, every bit is spread symmetrically about the centre unit, and the tank_n half is the mirror image of the tank_p half. A ring of 30 dummy units surrounds the array. Their caps have both plates on vss, and their switches are drawn as gate fingers and Metal1 without diffusion, so the extracted bank holds only the 60 working transistor fingers. Each switch has its own substrate tie, so every part of every N+ area lies within 4 um of a tie, and a p+ ring closes the array. The tank lines run on TopMetal1 and never cross the gate lines, which run on Metal2 and Metal3. `make layout` builds `build/gds/dunlink_bank.gds` (no GDS is committed), `make layout-png` remakes the picture above, and `make rules` runs the project's own measurement of LU.b and of the wide-metal spacing rule (`layout/rules.py`).
 
 The external capacitor C2 sets the code-0 tank 2 pF above the value that resonates L2 with the load, 32.08 pF in all, so that the depth rises with the code. The top with the extracted bank adds 0.16 pF across the tank at code 0 (a small-signal run at 13.56 MHz and tt, of which the bank is 0.08 pF), so C2 is 31.92 pF. A user with another detector load or bank parasitics subtracts the top's own code-0 capacitance from 32.08 pF in the same way.
 
