@@ -50,7 +50,7 @@ def test_table_marks_a_miss_and_an_unmeasured_row(tmp_path):
     original = datasheet.read_rows
     datasheet.read_rows = lambda config: rows
     try:
-        text = datasheet.table("unused", values)
+        text = datasheet.table(["unused"], values)
     finally:
         datasheet.read_rows = original
     assert "| uplink_step | ≥ 7 | % | 7.7 | 9.1 | 6.5 | missed by 0.5 | transistors, extracted bank |" in text

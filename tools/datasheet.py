@@ -18,6 +18,7 @@ END = "<!-- end of generated rows -->"
 # Benches whose decks hold the extracted bank; the rest of their circuit is schematic
 EXTRACTED_BANK = {"uplink", "downlink", "system", "rx", "powerdown", "supply"}
 MODEL = {"model": "model against the extracted bank", "model_ber": "model, from schematic blocks"}
+BANK_ALONE = {"bank": "extracted bank alone, with its drivers"}
 
 STYLE = dict(dpi=110)
 UPLINK_START = 138e-6                 # the system bench's uplink frame starts at 140 us
@@ -74,6 +75,8 @@ def source(row):
     bench = row["figure"].split(".")[0]
     if bench in MODEL:
         return MODEL[bench]
+    if bench in BANK_ALONE:
+        return BANK_ALONE[bench]
     if bench in EXTRACTED_BANK:
         return "transistors, extracted bank"
     return "transistors, schematic"
@@ -87,10 +90,10 @@ def number(value):
     return f"{value:.4g}"
 
 
-def table(config, values):
+def table(configs, values):
     lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Least margin | From |",
              "|---|---|---|---|---|---|---|---|"]
-    for row in read_rows(config):
+    for row in [row for config in configs for row in read_rows(config)]:
         measured = values.get(row["name"], {})
         cells = []
         worsts = []
@@ -228,15 +231,18 @@ def main():
     parser.add_argument("--spec", default="build/signoff/dunlink/spec",
                         help="a signoff run's spec folder (values.csv and the run folders)")
     parser.add_argument("--run", required=True, help="the run that made the figures, for the table")
-    parser.add_argument("--config", default="signoff/dunlink.toml")
+    parser.add_argument("--bank-spec", default=None,
+                        help="the bank configuration's spec folder (default: beside --spec)")
     args = parser.parse_args()
     if not args.run.strip():
         raise SystemExit("datasheet: name the run that made the figures (RUN=...)")
     spec = ROOT / args.spec
     doc = ROOT / "doc"
 
+    bank_spec = ROOT / args.bank_spec if args.bank_spec else spec.parent.parent / "dunlink_bank" / "spec"
     inputs = {
         "values": spec / "values.csv",
+        "bank_values": bank_spec / "values.csv",
         "downlink": spec / "downlink" / "tt_tank_vpk_1" / "downlink.txt",
         "uplink": spec / "system" / "tt" / "uplink.txt",
         "depth": doc / "sweeps" / "depth.csv",
@@ -246,7 +252,10 @@ def main():
     if missing:
         raise SystemExit("datasheet: missing " + ", ".join(missing))
 
-    insert_table(doc / "datasheet.md", table(args.config, read_values(inputs["values"])), args.run)
+    values = read_values(inputs["values"])
+    values.update(read_values(inputs["bank_values"]))
+    configs = ["signoff/dunlink.toml", "signoff/dunlink_bank.toml"]
+    insert_table(doc / "datasheet.md", table(configs, values), args.run)
     plot_depth(inputs["depth"], doc / "depth_vs_code.png")
     plot_ber(inputs["ber"], doc / "ber_vs_k.png")
     plot_downlink(inputs["downlink"], doc / "downlink_1v.png")

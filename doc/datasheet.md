@@ -100,9 +100,19 @@ The drawn bank, 290.3 x 175.6 um, with its ring of dummy units.
 
 `model/dunlink_model.py` solves the link at 13.56 MHz as phasors. The primary is the 50 ohm source, the 4.165 ohm coil loss (Q = 90), the 4.4 uH coil and the 31.31 pF tuning cap, and the secondary reflects into it as (omega M)^2 over its own impedance. The secondary is the coil with its loss in series with the tank, which is C2, the 2178 ohm load, the rest of the top, and the bank. The bank is one branch a half per unit: the unit cap with its series resistance in series with the switch, which is Ron when closed and its off capacitance and loss when open, and a fixed part per half that holds the wiring and dummies. Depth is the primary current at a code over that at code 0, and efficiency is the load power over the power delivered to the primary, so coil, switch and capacitor loss all count.
 
-The model bench (`benches/model.py`) takes the unit from the extracted bank at the corner of the run. It drives the tank and one unit's drain in AC at 13.56 MHz, with the real drivers holding code 0 and then code 15, and solves the cap and switch from the drain's impedance and the drain's share of the tank. The fixed part is what the measured code-0 admittance leaves. The same bench then runs the extracted bank in the link through codes 0 to 15 in one transient (code 0 for 5 us from rest, then 2.5 us a code), and compares the two on depth at every code. The worst error over codes 1 to 15 was 17% of its allowance at tt (code 4, 2.66% in the model against 2.73% on transistors). The transistor reads slightly high because an open drain rectifies the tank swing and sits reverse-biased, where its junction is smaller than at the operating point of the AC run.
+The model bench (`benches/model.py`) takes the unit from the extracted bank at the corner of the run. It drives the tank and one unit's drain in AC at 13.56 MHz, with the real drivers holding code 0 and then code 15, and solves the cap and switch from the drain's impedance and the drain's share of the tank. The fixed part is what the measured code-0 admittance leaves. The same bench then runs the extracted bank in the link through codes 0 to 15 in one transient (code 0 for 5 us from rest, then 2.5 us a code), and compares the two on depth at every code. The worst error over codes 1 to 15 was 17% of its allowance at tt in run F (code 4, 2.66% in the model against 2.73% on transistors). The transistor reads slightly high because an open drain rectifies the tank swing and sits reverse-biased, where its junction is smaller than at the operating point of the AC run.
 
 The downlink part gives the envelope step at the comparator against the tank amplitude, from detector runs at 1, 2 and 3 V, and the tank amplitude against k from the link equations. The bit-error estimate takes the margin as half the step, less the untrimmed offset at three sigma (from a fixed-seed mismatch run of 30 samples of the comparator) and half the hysteresis. It counts 2 x bandwidth x bit time independent noise samples in a bit, each with the Gaussian probability of passing the margin. The noise comes from .noise of the detector and the comparator at their operating point, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise figure is therefore an estimate, and so is the bit-error rate.
+
+The model_ber bench refers the detector's and the comparator's .noise spectra to the comparator's input and adds their powers. It reads the offset as |mean| + 3 sigma of the 30 samples and the hysteresis from the sample without mismatch. A check in the same run shows that a lone rppd and a lone rhigh make 1.00 times 4kTR of noise, so the kit's poly resistors are not silent in .noise. In run F at a 1 V tank and k = 0.04 it gave these figures:
+
+| corner | envelope step (env - ref) | noise | offset sigma | hysteresis | margin | log10 bit-error rate |
+|---|---|---|---|---|---|---|
+| tt | 53.0 mV | 157 uV | 1.68 mV | 8.14 mV | 16.3 mV | -2345 |
+| ss_cold | 55.1 mV | 142 uV | 1.65 mV | 6.90 mV | 18.1 mV | -3539 |
+| ff_hot | 50.2 mV | 173 uV | 1.72 mV | 9.38 mV | 14.2 mV | -1459 |
+
+The rate underflows to 0 in floating point, so the bench prints it in decades as well. A margin of about 80 sigma means that the slicer's errors come from the offset and hysteresis budget and from interference, never from thermal noise. The hysteresis here comes from a slow DC sweep and reads about 1.5 mV below the comparator bench's triangle, which includes the ramp's lag.
 
 ## What is not covered
 
