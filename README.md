@@ -19,9 +19,19 @@ Every block is a hand-written SPICE subcircuit in `cells/`, sized from the gm/ID
 
 ## Results
 
-Every binding row of the specification is met at tt, ss_cold and ff_hot in RUNF. The full table, with each row's figure at each corner, its margin and whether it comes from the model, the schematic or the extracted bank, is in `doc/datasheet.md`, together with the main curves, the pins, the frame timing and the devices chosen. The uplink and link benches hold the extracted bank, with the other blocks as schematics with estimated wire loads (signoff labels such a mixed deck "on the schematic"). The smallest margins are these:
+Every binding row of the specification is met at tt, ss_cold and ff_hot in run F, `bash .ci/run` on a clean clone of commit 6553501 with an empty HOME, where both configurations ended SIGNOFF PASS. The full table, with each row's figure at each corner, its margin and whether it comes from the model, the schematic or the extracted bank, is in `doc/datasheet.md`, together with the main curves, the pins, the frame timing and the devices chosen. The uplink and link benches hold the extracted bank, with the other blocks as schematics with estimated wire loads (signoff labels such a mixed deck "on the schematic"). The smallest margins are these:
 
-HEADLINES
+| row | worst figure (corner) | limit |
+|---|---|---|
+| envelope_step | 53.9 mV (ff_hot) | at least 50 mV |
+| open_drain_low_uplink | -0.222 V (ff_hot) | at least -0.3 V |
+| uplink_step | 6.51 % (ff_hot) | at least 5 % |
+| bank_step | 6.54 % (ff_hot) | at least 5 % |
+| main_step | 6.67 % (ff_hot) | at least 5 % |
+| model_depth | 0.174 (tt) | at most 1 |
+| enable_time | 2.18 us (ss_cold) | at most 5 us |
+
+The stretch row enable_time_goal (2 us) is missed by 0.18 us at ss_cold, and model_ber_goal is met with a bit-error rate that underflows to 0.
 
 The crossings of the specification's ranges were run once outside CI and are recorded in `doc/crossings.md`.
 
@@ -49,7 +59,7 @@ make sim     # main job: the whole exchange (downlink word, then uplink word) at
 make test    # the whole of CI: installs, rebuilds the generated files, signs off and runs the unit tests
 ```
 
-`make test` runs `bash .ci/run`, which took 53.7 minutes on 8 cores and 247 CPU-minutes (user time) in run D, a clean clone of commit 66ba2e7 with an empty HOME, against the aim of 30 minutes and about 120 CPU-minutes. Both are missed and stay in `signoff/pending` as ci_time. The drawn bank brings 120 transistors (60 of them dummy fingers) into every link bench, so the 19 downlink runs took 129 CPU-minutes even at 2.5 ns steps, the three system runs 67 (29 minutes for ss_cold alone) and the 11 startup runs of 20 shifts each 31. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn bank, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
+`make test` runs `bash .ci/run`, which took 29.7 minutes on 8 cores and 170 CPU-minutes (user time) in run F. The wall time meets the aim of 30 minutes, and the CPU time misses the aim of about 120 CPU-minutes, so ci_time stays in `signoff/pending`. On 2 cores it would take about 85 minutes, inside CI's 120. The 19 downlink runs of 137 us are most of it. The dummy switches of the bank are drawn without diffusion, so the extracted bank holds 60 transistors, and the downlink, system, uplink and supply benches use the KLU solver, the downlink and system benches at reltol 1e-3. Each of these changes moved no figure by a tenth of its margin, as the bench comments record. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn bank, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
 
 The project needs:
 
