@@ -72,13 +72,19 @@ def read_columns(path, names):
     return {name: rows[:, header.index(name)] for name in names}
 
 
+def checked_pair(first, second, what, points, values):
+    """Two arrays of one length, two or more points, every value finite."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or len(first) < 2:
+        raise MeasurementError(f"a {what} needs two or more {points}, one {values} each")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError(f"the {what} holds a value that is not finite")
+    return first, second
+
+
 def checked_spectrum(frequency, density):
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
-        raise MeasurementError("a spectrum needs two or more frequencies, one density each")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise MeasurementError("the spectrum holds a value that is not finite")
+    frequency, density = checked_pair(frequency, density, "spectrum", "frequencies", "density")
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise MeasurementError("the frequencies must be positive and rise")
     if np.any(density < 0):
@@ -145,12 +151,7 @@ def trip_point(inputs, outputs, threshold, rising):
 
     The output must start on the far side and pass exactly once.
     """
-    inputs = np.asarray(inputs, dtype=float)
-    outputs = np.asarray(outputs, dtype=float)
-    if inputs.ndim != 1 or inputs.shape != outputs.shape or len(inputs) < 2:
-        raise MeasurementError("a sweep needs two or more points, one output each")
-    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
-        raise MeasurementError("the sweep holds a value that is not finite")
+    inputs, outputs = checked_pair(inputs, outputs, "sweep", "points", "output")
     high = outputs > threshold
     if high[0] == rising:
         raise MeasurementError("the output starts on the wrong side of its threshold")

@@ -52,7 +52,9 @@ class Link:
 
     def __post_init__(self):
         for item in fields(self):
-            checked(item.name, getattr(self, item.name))
+            checked(item.name, getattr(self, item.name), positive=item.name != "node_capacitance")
+        if self.node_capacitance < 0:
+            raise ValueError(f"parameter node_capacitance = {self.node_capacitance} is negative")
 
 
 @dataclass(frozen=True)

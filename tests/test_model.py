@@ -101,7 +101,9 @@ def test_missing_or_garbled_unit_parameters_fail():
 
 
 def test_link_rejects_garbled_values():
-    for broken in (dict(coil=0.0), dict(load=float("inf")), dict(tank="31.92p")):
+    model.Link(node_capacitance=0.0)
+    for broken in (dict(coil=0.0), dict(load=float("inf")), dict(tank="31.92p"),
+                   dict(node_capacitance=-1e-15)):
         with pytest.raises(ValueError):
             model.Link(**broken)
 

@@ -142,6 +142,14 @@ def read_csv(path):
     return list(csv.DictReader(lines))
 
 
+def finish(figure, out, *axes_list):
+    for axes in axes_list:
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, **STYLE)
+    plt.close(figure)
+
+
 def plot_depth(sweep, out):
     rows = read_csv(sweep)
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
@@ -155,10 +163,7 @@ def plot_depth(sweep, out):
     axes.set_xlabel("code")
     axes.set_ylabel("primary current step (%)")
     axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, **STYLE)
-    plt.close(figure)
+    finish(figure, out, axes)
 
 
 def plot_ber(sweep, out):
@@ -171,11 +176,7 @@ def plot_ber(sweep, out):
     rate_axes.axhline(-6, color="grey", linewidth=0.8, linestyle="--")
     rate_axes.set_xlabel("k")
     rate_axes.set_ylabel("log10 bit-error rate")
-    for axes in (margin_axes, rate_axes):
-        axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, **STYLE)
-    plt.close(figure)
+    finish(figure, out, margin_axes, rate_axes)
 
 
 def plot_downlink(wave, out):
@@ -192,11 +193,7 @@ def plot_downlink(wave, out):
     rx.plot(time, data["rx"], linewidth=0.8)
     rx.set_ylabel("rx_data (V)")
     rx.set_xlabel("time (us)")
-    for axes in (tank, envelope, rx):
-        axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, **STYLE)
-    plt.close(figure)
+    finish(figure, out, tank, envelope, rx)
 
 
 def carrier_peaks(time, signal, period=1 / 13.56e6):
@@ -220,10 +217,7 @@ def plot_uplink(wave, out, start=UPLINK_START):
     axes.plot([t * 1e6 for t, _ in peaks], [value * 1e3 for _, value in peaks], linewidth=0.8)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("primary current peak (mA)")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, **STYLE)
-    plt.close(figure)
+    finish(figure, out, axes)
 
 
 def main():

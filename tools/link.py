@@ -2,16 +2,17 @@
 """Lumped 13.56 MHz link of the benches: source amplitude per volt of tank, efficiency and ideal step."""
 
 import argparse
-import cmath
 import math
+import sys
+from pathlib import Path
 
-FREQUENCY = 13.56e6
-OMEGA = 2 * math.pi * FREQUENCY
-COIL = 4.4e-6
-COIL_LOSS = 4.165            # Q = 90 at 13.56 MHz
-PRIMARY_TUNE = 31.31e-12
-SOURCE_RESISTANCE = 50.0
-LOAD = 2178.0                # differential, centre-tapped
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import dunlink_model as model  # noqa: E402
+
+OMEGA = model.OMEGA
+COIL = model.Link.coil
+LOAD = model.Link.load
 CODE0_TANK = 32.08e-12       # C2 with the bank's off-state load and the detector's input
 UNIT_STEP = 0.3e-12          # differential capacitance per code step of an ideal bank
 
@@ -27,15 +28,8 @@ def resonant_tank():
 
 def link(k, tank_capacitance, source=1.0):
     """Primary current, differential tank peak and efficiency for a source of peak amplitude source."""
-    mutual = k * COIL
-    tank = 1 / (1j * OMEGA * tank_capacitance + 1 / LOAD)
-    secondary = COIL_LOSS + 1j * OMEGA * COIL + tank
-    reflected = (OMEGA * mutual) ** 2 / secondary
-    primary = SOURCE_RESISTANCE + COIL_LOSS + 1j * OMEGA * COIL + 1 / (1j * OMEGA * PRIMARY_TUNE) + reflected
-    current = source / primary
-    tank_voltage = abs(-1j * OMEGA * mutual * current / secondary * tank)
-    delivered = 0.5 * abs(current) ** 2 * (COIL_LOSS + reflected.real)
-    return abs(current), tank_voltage, tank_voltage ** 2 / (2 * LOAD) / delivered
+    operating = model.solve(k, 0j, model.Link(tank=tank_capacitance, node_capacitance=0.0), source)
+    return abs(operating.primary_current), abs(operating.tank_voltage), operating.efficiency
 
 
 def main():
