@@ -2,7 +2,7 @@
 
 dunlink is the uplink load modulator and downlink ASK receiver of an implanted neural recorder, placed beside the power-receiver PMIC on IHP SG13G2. For the uplink, a 4-bit split-half cap_cmim bank detunes the 13.56 MHz secondary tank, so the reader sees a step of at least 5% in its coil current while the link keeps at least 65% efficiency. For the downlink, a source-follower envelope detector and a hysteretic comparator slice the reader's 20% ASK at 250 kb/s into rx_data.
 
-Every block is transistors on the kit's hv devices, and the bank is drawn and extracted. Figures come from signoff runs at three corners (tt at 1.2 V, 3.3 V and 27 C, ss_cold at 1.08 V, 3.0 V and -20 C, ff_hot at 1.32 V, 3.6 V and 85 C), from the Python model, and from sweeps outside CI.
+Every block is transistors on the kit's hv devices, and the bank is drawn and extracted. Unless a figure names another source, it comes from run F, `bash .ci/run` on a clean clone of commit 6553501 with an empty HOME. Figures come from signoff runs at three corners (tt at 1.2 V, 3.3 V and 27 C, ss_cold at 1.08 V, 3.0 V and -20 C, ff_hot at 1.32 V, 3.6 V and 85 C), from the Python model, and from sweeps outside CI.
 
 ## Block diagram
 
@@ -61,9 +61,9 @@ Manchester coding follows IEEE 802.3 (a 1 rises at mid-bit) in both directions a
 ## Devices and supplies
 
 - **hv devices throughout.** Every transistor is sg13_hv_nmos or sg13_hv_pmos, the VDDL gating and shifter inputs included. At 1.08 V they switch with about 0.3 V of overdrive, and they leak about a hundred times less than lv devices at 85 C, so power-down reads 2.3 nA at 85 C and the top of both supplies.
-- **VDDH above the gate rating.** The kit rates the hv gate at 3.3 V at 27 C, from L = 0.6 um for the NMOS and 0.5 um for the PMOS, while VDDH reaches 3.6 V. The drivers therefore run from a rail one threshold below VDDH, which is also the switch gates' high level (2.05 V at ss_cold, 2.4 V at tt, 2.8 V at ff_hot). A closed switch keeps its gate-drain voltage inside the rating while its drain swings below ground. Every bench that switches the bank reads the largest gate-source and gate-drain voltage of every hv device, and the worst is 2.91 V (ff_hot).
+- **VDDH above the gate rating.** The kit rates the hv gate at 3.3 V at 27 C, from L = 0.6 um for the NMOS and 0.5 um for the PMOS, while VDDH reaches 3.6 V. The drivers therefore run from a rail one threshold below VDDH, which is also the switch gates' high level (about 2.05 V at ss_cold and 2.8 V at ff_hot, as read in the uplink bench while the drivers were sized; no bench of run F prints it). A closed switch keeps its gate-drain voltage inside the rating while its drain swings below ground. Every bench that switches the bank reads the largest gate-source and gate-drain voltage of every hv device, and the worst is 2.91 V (ff_hot).
 - **Open switches.** An open drain swings with its tank node through the unit cap, about the charge left when the switch opened. The gate edge network holds each opening switch in the channel for about 1 us, so the drain clamps near ground while the tank recovers. An open drain then peaks at 2.89 V (ss_cold), under the 3.3 V rating, and never falls below -0.22 V (ff_hot), so no drain junction injects into the substrate.
-- **Switch size.** Each switch is 6 um wide in two fingers at L = 0.6 um, for 384 ohm closed at tt and 425 ohm at the 2.05 V gate level of ss_cold. Against the 19.4 kohm of the 0.606 pF unit at 13.56 MHz that keeps a closed unit's Q near 50. In the model at k = 0.17, the closed switches cost 0.7 points of efficiency at code 8 and 1.2 at code 15 against ideal switches, and none at code 0. The open switch adds 8.5 fF from drain to ground, so an open unit is 8.4 fF across its node, and code 0 hardly loads the tank. A wider switch would lower Ron further but add to the gate line, which the edge network must slow.
+- **Switch size.** Each switch is 6 um wide in two fingers at L = 0.6 um, sized for 425 ohm at the 2.05 V gate level of ss_cold. The model bench reads 384 ohm closed at tt. Against the 19.4 kohm of the 0.606 pF unit at 13.56 MHz that keeps a closed unit's Q near 50. In the model at k = 0.17, with the unit that the model bench read at tt, the closed switches cost 0.7 points of efficiency at code 8 and 1.2 at code 15 against ideal switches, and none at code 0. The open switch adds 8.5 fF from drain to ground, so an open unit is 8.4 fF across its node, and code 0 hardly loads the tank. A wider switch would lower Ron further but add to the gate line, which the edge network must slow.
 - **cap_cmim** is used for the bank units, the detector's coupling dividers, the hold and filter caps, the driver rail decaps and the gate line caps. It has the best matching and the lowest parasitic to substrate of the kit's capacitors, and the bank's step rests on its ratio.
 - **rppd and rhigh.** rppd sets the beta multiplier's current (78 kohm) and forms the detector's filter (50 kohm) and reference averaging (50 kohm and 1.5 Mohm). rhigh gives the detector's gate bias (250 kohm each) and the 2.5 Mohm of each gate edge network, where its 1360 ohm a square keeps the resistors short.
 
