@@ -16,8 +16,12 @@ CODES = range(2 ** len(model.UNIT_WEIGHTS))
 PROBE_UNIT = "d3_0"             # a bit-3 unit in the middle of the array
 
 
-def corner_value(name, default):
-    return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
+def corner_value(name, default=None):
+    """A corner or sweep value that signoff sets; one without a default must be set."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
+    if value is None:
+        raise SimulationError(f"SIGNOFF_{name.upper()} is not set; run this bench through signoff")
+    return float(value)
 
 
 # UNIT AT 13.56 MHZ
@@ -172,12 +176,12 @@ def main():
     parser.add_argument("--periods", type=int, default=14, help="carrier periods averaged per code")
     args = parser.parse_args()
 
-    vdd = corner_value("vdd", 1.2)
-    k = corner_value("k", 0.17)
-    tank_vpk = corner_value("tank_vpk", 3.0)
-    folder = workdir()
-
     try:
+        vdd = corner_value("vdd")
+        k = corner_value("k", 0.17)
+        tank_vpk = corner_value("tank_vpk", 3.0)
+        folder = workdir()
+
         body, names = ac_deck(vdd)
         unit, bank, closed_half = unit_from_ac(run("model_unit", body, names, folder=folder))
 

@@ -223,3 +223,13 @@ def test_tank_against_coupling_clips_at_the_top_of_the_range():
     assert tanks[0] == pytest.approx(1.0)
     assert all(value <= model.TANK_RANGE[1] for value in tanks)
     assert tanks[1] > 1.0
+
+
+def test_bench_needs_the_corner_supply(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(depth_bench.SimulationError):
+        depth_bench.corner_value("vdd")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert depth_bench.corner_value("vdd") == 1.08
+    monkeypatch.delenv("SIGNOFF_K", raising=False)
+    assert depth_bench.corner_value("k", 0.17) == 0.17
