@@ -2,35 +2,11 @@
 """Draw the dunlink_bank layout: 2 x 15 switched cap_cmim units in a ring of dummies."""
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-THICKGATEOX = (44, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-TEXT = 25  # label datatype on every metal
+from devices import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, PSD, THICKGATEOX,
+                     TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, TEXT, box, draw, label, write)
 
 # DEVICES
 DEVICES = {
@@ -69,26 +45,7 @@ TIE_PITCH = 6.5
 
 
 def draw_devices():
-    """Draw each device from the kit's PCell in its own KLayout run and read it back."""
-    folder = BUILD / "pcells"
-    folder.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
-    cells = {}
-    for name, (device, params) in DEVICES.items():
-        path = folder / f"{device}.gds"
-        path.unlink(missing_ok=True)
-        result = subprocess.run(
-            ["klayout", "-zz", "-rd", f"device={device}", "-rd", f"params={params}",
-             "-rd", f"out={path}", "-r", str(ROOT / "layout" / "pcell.py")],
-            env=env, capture_output=True, text=True, timeout=300)
-        if result.returncode != 0 or not path.exists():
-            sys.exit(f"dunlink_bank: klayout failed on {device}\n{result.stdout}{result.stderr}")
-        tops = gdstk.read_gds(str(path)).top_level()
-        if len(tops) != 1:
-            sys.exit(f"dunlink_bank: {path} holds {len(tops)} top cells")
-        # KLayout calls the static copy cmim$1 and the like
-        tops[0].name = f"bank_{name}"
-        cells[name] = tops[0]
+    cells = draw("bank", DEVICES)
     cells["dummy"] = dummy_switch(cells["switch"])
     return cells
 
@@ -189,14 +146,6 @@ def mirror_x(x):
     return 2 * AXIS - x
 
 
-def box(top, layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def label(top, layer, text, x, y):
-    top.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=TEXT))
-
-
 def main():
     cells = draw_devices()
     top = gdstk.Cell("dunlink_bank")
@@ -287,13 +236,7 @@ def main():
             top.add(gdstk.Reference(cells["tie"], (x, offset + k * TIE_PITCH)))
     label(top, METAL1, "vss", AXIS, low + 0.5)
 
-    library = gdstk.Library("dunlink_bank", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    out = BUILD / "gds" / "dunlink_bank.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"dunlink_bank: {out.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    write(top, "dunlink_bank")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,82 @@
+"""Kit layers and PCell devices shared by the block layout scripts."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+EXTBLOCK = (111, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TEXT = 25  # label datatype on every metal
+
+
+def draw(block, devices):
+    """Draw each device from the kit's PCell in its own KLayout run and read it back.
+
+    devices maps a local name to (PCell name, "key=value,..." with sizes as strings). The cells
+    come back as gdstk cells named BLOCK_NAME.
+    """
+    folder = BUILD / "pcells" / block
+    folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
+    cells = {}
+    for name, (device, params) in devices.items():
+        path = folder / f"{name}.gds"
+        path.unlink(missing_ok=True)
+        result = subprocess.run(
+            ["klayout", "-zz", "-rd", f"device={device}", "-rd", f"params={params}",
+             "-rd", f"out={path}", "-r", str(ROOT / "layout" / "pcell.py")],
+            env=env, capture_output=True, text=True, timeout=300)
+        if result.returncode != 0 or not path.exists():
+            sys.exit(f"{block}: klayout failed on {device}\n{result.stdout}{result.stderr}")
+        tops = gdstk.read_gds(str(path)).top_level()
+        if len(tops) != 1:
+            sys.exit(f"{block}: {path} holds {len(tops)} top cells")
+        # KLayout calls the static copy cmim$1 and the like
+        tops[0].name = f"{block}_{name}"
+        cells[name] = tops[0]
+    return cells
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=TEXT))
+
+
+def write(top, block):
+    """Write the top cell and what it uses to build/gds/BLOCK.gds and print its size."""
+    library = gdstk.Library(block, unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    out = BUILD / "gds" / f"{block}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{block}: {out.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    return out
