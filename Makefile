@@ -1,6 +1,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/dunlink.toml
+BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/dunlink_*.py))
 
 .PHONY: all sim test unit signoff gmid stimulus link clean rules layout layout-png crossings \
 	sweep-depth sweep-ber datasheet
@@ -32,19 +33,23 @@ benches/frames.inc: benches/manchester.py
 link:
 	$(PYTHON) tools/link.py
 
-# Own LU.b and wide-metal spacing on the drawn bank
+# Own LU.b and wide-metal spacing, and the kit's antenna deck, on every drawn block
 rules:
-	$(PYTHON_EXE) layout/rules.py build/gds/dunlink_bank.gds dunlink_bank
+	@status=0; for block in $(BLOCKS); do \
+	  $(PYTHON_EXE) layout/rules.py build/gds/$$block.gds $$block || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
 
-# Drawn bank; the PNG needs KLayout's Python ($PYTHON_EXE)
+# Drawn blocks; the PNGs need KLayout's Python ($PYTHON_EXE)
 layout:
-	$(PYTHON) layout/dunlink_bank.py
+	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 layout-png: layout
-	$(PYTHON_EXE) layout/png.py build/gds/dunlink_bank.gds doc/bank_layout.png
+	@for block in $(BLOCKS); do \
+	  $(PYTHON_EXE) layout/png.py build/gds/$$block.gds doc/$${block#dunlink_}_layout.png || exit 1; \
+	done
 
 # Long sweeps outside CI, recorded in doc/sweeps with the commit that made them
 sweep-depth: layout
