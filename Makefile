@@ -37,6 +37,7 @@ link:
 rules:
 	@status=0; for block in $(BLOCKS); do \
 	  $(PYTHON_EXE) layout/rules.py build/gds/$$block.gds $$block || status=1; \
+	  $(PYTHON_EXE) layout/antenna.py build/gds/$$block.gds $$block || status=1; \
 	done; exit $$status
 
 clean:

@@ -33,7 +33,6 @@ def echo_complex(name, vector, names):
 
 def ac_deck(vdd):
     lines = [
-        f".include {ROOT}/cells/dunlink_lsdrv.spice",
         "vsupl vddl 0 {vdd}",
         "vsuph vddh 0 {vddh}",
         "ven en 0 {vdd}",
@@ -117,7 +116,6 @@ def tran_deck(k, tank_vpk, source_vpk, hold0, hold, periods):
     edge = 5e-9
     lines = [
         f".include {ROOT}/benches/link.inc",
-        f".include {ROOT}/cells/dunlink_lsdrv.spice",
         f".param k = {k}",
         f".param tank_vpk = {tank_vpk}",
         f"vreader drive 0 sin(0 {source_vpk:.6g} 13.56meg)",

@@ -177,10 +177,6 @@ def offset_statistics(trips):
 
 
 # DECKS
-def cell(name):
-    return f".include {ROOT / 'cells' / name}.spice"
-
-
 SUPPLIES = """
 vsupl vddl 0 {vdd}
 vsuph vddh 0 {vddh}
@@ -201,8 +197,6 @@ crx rx 0 50f
 
 def step_deck(tank_vpk):
     return f"""
-{cell('dunlink_bias')}
-{cell('dunlink_envdet')}
 .include {ROOT / 'benches' / 'link.inc'}
 
 .param k = 0.04
@@ -244,8 +238,6 @@ echo "ref_v = $&ref_level"
 def detector_noise_deck():
     points = f"dec {NOISE_POINTS} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}"
     return f"""
-{cell('dunlink_bias')}
-{cell('dunlink_envdet')}
 .include {ROOT / 'benches' / 'link.inc'}
 
 .param k = 0.04
@@ -289,7 +281,6 @@ def comparator_deck(common_mode, analysis):
     gate bias units. Its inputs are fed through low, noiseless resistors, so that the detector's
     output filter and resistor noise are counted once, in the detector run."""
     return f"""
-{cell('dunlink_bias')}
 
 .param vcm = {common_mode}
 {SUPPLIES}

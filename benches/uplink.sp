@@ -108,6 +108,11 @@ meas tran tank_max max tank from=$&tfrom to=$&tcode8 >> measures.txt
 let tfrom = tcode15 - tavg
 meas tran irms_code8 rms i(vprim) from=$&tfrom to=$&tcode15 >> measures.txt
 let step_pct = 100 * (irms_code8 / irms_code0 - 1)
+
+* Switch gate high level over the code-8 window, where Ron sets the step
+* A failed measure leaves -1, which no closed gate reads.
+let gate_high_v = -1
+meas tran gate_high_v min v(xdut.g3) from=$&tfrom to=$&tcode15 >> measures.txt
 let efficiency_pct = 100 * pload / pprim
 
 * Openings against the tank_p peaks
@@ -192,6 +197,7 @@ end
 echo "tank_vpk = $&tank_max"
 echo "step_pct = $&step_pct"
 echo "efficiency_pct = $&efficiency_pct"
+echo "gate_high_v = $&gate_high_v"
 echo "off_drain_max_v = $&off_drain_max_v"
 echo "off_drain_min_v = $&off_drain_min_v"
 echo "hv_vgs_max_v = $&hv_vgs_max_v"

@@ -43,15 +43,36 @@ def test_missing_file_fails():
         datasheet.read_values(CASES / "no_such_values.csv")
 
 
-def test_table_marks_a_miss_and_an_unmeasured_row(tmp_path):
-    rows = [{"name": "uplink_step", "figure": "uplink.step_pct", "min": 7, "unit": "%"},
-            {"name": "model_depth", "figure": "model.depth_error_ratio", "max": 1}]
+def test_table_marks_a_miss_and_an_unmeasured_row():
     values = datasheet.read_values(CASES / "values_good.csv")
-    original = datasheet.read_rows
-    datasheet.read_rows = lambda config: rows
-    try:
-        text = datasheet.table(["unused"], values)
-    finally:
-        datasheet.read_rows = original
-    assert "| uplink_step | ≥ 7 | % | 7.7 | 9.1 | 6.5 | missed by 0.5 | transistors, extracted bank |" in text
-    assert "| model_depth | ≤ 1 |  |  |  |  | not measured | model against the extracted bank |" in text
+    text = datasheet.table(["tests/cases/datasheet/config.toml"], values)
+    assert ("| uplink_step | ≥ 7 | % | 7.7 | 9.1 | 6.5 | missed by 0.5 | "
+            "transistors; extracted bank; schematic bias, comp |") in text
+    assert "| model_depth | ≤ 1 |  |  |  |  | not measured | model; extracted bank; schematic comp |" in text
+
+
+def test_source_follows_the_cells_a_bench_holds():
+    data = datasheet.read_config("tests/cases/datasheet/config.toml")
+    rows = {row["name"]: row for row in data["spec"]}
+    assert datasheet.source(rows["comparator_hysteresis"], data) == "transistors; schematic bias, comp"
+    data["cell"].append({"name": "dunlink_comp", "layout": "build/gds/dunlink_comp.gds"})
+    assert (datasheet.source(rows["comparator_hysteresis"], data)
+            == "transistors; extracted comp; schematic bias")
+    assert datasheet.source(rows["model_depth"], data) == "model; extracted bank, comp"
+
+
+def test_library_layout_draws_every_cell_but_one_taken_away():
+    data = datasheet.read_config("tests/cases/datasheet/drawn.toml")
+    assert datasheet.drawn_cells(data) == {"dunlink_bank"}
+
+
+def test_row_of_an_unknown_bench_is_not_run():
+    data = datasheet.read_config("tests/cases/datasheet/config.toml")
+    assert datasheet.source({"figure": "powerdown.idd_na"}, data) == "not run"
+
+
+def test_missing_deck_fails():
+    data = datasheet.read_config("tests/cases/datasheet/config.toml")
+    data["bench"][0]["deck"] = "tests/cases/datasheet/no_such_deck.sp"
+    with pytest.raises(FileNotFoundError):
+        datasheet.source(data["spec"][0], data)
