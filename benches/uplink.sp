@@ -109,10 +109,13 @@ let tfrom = tcode15 - tavg
 meas tran irms_code8 rms i(vprim) from=$&tfrom to=$&tcode15 >> measures.txt
 let step_pct = 100 * (irms_code8 / irms_code0 - 1)
 
-* Switch gate high level over the code-8 window, where Ron sets the step
+* Switch gate over the code-8 window, where Ron sets the step
+* The gates are still on their rhigh tail here, so the lowest level is at the window's start.
 * A failed measure leaves -1, which no closed gate reads.
 let gate_high_v = -1
+let gate_end_v = -1
 meas tran gate_high_v min v(xdut.g3) from=$&tfrom to=$&tcode15 >> measures.txt
+meas tran gate_end_v find v(xdut.g3) at=$&tcode15 >> measures.txt
 let efficiency_pct = 100 * pload / pprim
 
 * Openings against the tank_p peaks
@@ -198,6 +201,7 @@ echo "tank_vpk = $&tank_max"
 echo "step_pct = $&step_pct"
 echo "efficiency_pct = $&efficiency_pct"
 echo "gate_high_v = $&gate_high_v"
+echo "gate_end_v = $&gate_end_v"
 echo "off_drain_max_v = $&off_drain_max_v"
 echo "off_drain_min_v = $&off_drain_min_v"
 echo "hv_vgs_max_v = $&hv_vgs_max_v"
