@@ -28,7 +28,8 @@ xm2a pbias lpi src vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xm2b pbias lpi src vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm2c pbias lpi src vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm2d pbias lpi src vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrs src vss vss rppd w=0.5u l=150u b=0 $ 78 kohm for the 85 mV VGS step
+* Drawn as two strips with one bend, the kit's model counts 150 um with the bend.
+xrs src vss vss rppd w=0.5u l=74.64u b=1 $ 78 kohm for the 85 mV VGS step
 xp1 pbias pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.25 uA/um, gm/ID 9.3
 xp2 lpo pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -37,7 +38,9 @@ xpdet1 ibdet pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.
 xpdet2 ibdet pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpdet3 ibdet pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpdet4 ibdet pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xncomp ibcomp lpo vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The comparator's copy is drawn in two halves on either side of xm1.
+xncomp_a ibcomp lpo vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2/2 um in all
+xncomp_b ibcomp lpo vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * START-UP
 * A quarter copy of the loop current charges kick to VDDH and turns the injection off. kick has
