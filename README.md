@@ -59,7 +59,7 @@ make sim     # main job: the whole exchange (downlink word, then uplink word) at
 make test    # the whole of CI: installs, rebuilds the generated files, signs off and runs the unit tests
 ```
 
-`make test` runs `bash .ci/run`. Its last clean-clone run, run G (commit 9f4d06c, empty HOME, green with both configurations at SIGNOFF PASS), took 33.7 minutes on 8 cores and 186 CPU-minutes (user time), while one other simulation shared the machine. Run F took 29.7 minutes and 170 CPU-minutes. Both miss the aim of about 120 CPU-minutes, and run G misses the 30 minutes as well, so ci_time stays in `signoff/pending`. On 2 cores CI would take about 85 to 95 minutes, inside CI's 120. The 19 downlink runs of 137 us are most of it. The dummy switches of the bank are drawn without diffusion, so the extracted bank holds 60 transistors, and the downlink, system, uplink and supply benches use the KLU solver, the downlink and system benches at reltol 1e-3. Each of these changes moved no figure by a tenth of its margin, as the bench comments record. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn bank, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
+`make test` runs `bash .ci/run`. Its last clean-clone run, run G (commit 9f4d06c, empty HOME, green with both configurations at SIGNOFF PASS), took 33.7 minutes on 8 cores and 186 CPU-minutes (user time), while one other simulation shared the machine. Run F took 29.7 minutes and 170 CPU-minutes. Both miss the aim of about 120 CPU-minutes, and run G misses the 30 minutes as well, so ci_time stays in `signoff/pending`. On 2 cores CI would take about 85 to 95 minutes, inside CI's 120. The 19 downlink runs of 137 us are most of it. The dummy switches of the bank are drawn without diffusion, so the extracted bank holds 60 transistors, and the downlink, system, uplink and supply benches use the KLU solver, the downlink and system benches at reltol 1e-3. Each of these changes moved no figure by a tenth of its margin, as the bench comments record. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks (the bank and the bias reference), `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
 
 The project needs:
 
