@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+import gdstk
+
+from devices import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1, VIA2,
+                     box, draw, label, write)
+
+BLOCK = "dunlink_comp"
+
+# FINGER KINDS
+# (width, length, PMOS). Every load and input device is split into fingers of one kind so that
+# the matched rows can be interleaved.
+KINDS = {
+    "pin": (4.0, 2.0, True),
+    "pmirror": (2.0, 2.0, True),
+    "p1": (1.0, 1.0, True),
+    "p05": (0.5, 0.5, True),
+    "pnand": (1.0, 0.5, True),
+    "pout": (2.0, 0.5, True),
+    "ndiode": (0.5, 6.0, False),
+    "ncross": (0.54, 6.0, False),
+    "ncopy": (1.0, 4.0, False),
+    "n05": (0.5, 0.6, False),
+    "n1": (1.0, 0.6, False),
+}
+
+# ROUTING GRID
+GAP = 0.6               # active to active inside a row
+WELL_GAP = 4.0          # between the vddh and vddl wells
+PITCH = 0.5             # Metal2 track pitch
+WIRE = 0.2
+STUB = 0.16
+HEAD = 0.51             # gate contact below the active
+FIRST_BELOW = 1.1
+FIRST_ABOVE = 0.6
+ROW_GAP = 0.6           # from a rail to the first track of the row above
+TIE_PITCH = 1.5
+WELL_TIE_PITCH = 3.0    # the ntap's nBuLay needs 1.5 um between tiles (NBL.b)
+
+SPINES = ["side_p", "side_n", "tail", "ibias", "decide", "turn", "enh", "enhb", "en", "outb",
+          "out"]
+SPINE_X = {net: -1.0 - PITCH * k for k, net in enumerate(SPINES)}
+VSS_X = SPINE_X[SPINES[-1]] - 2.0       # left edge of the vss strip
+
+
+def vline(top, layer, x, y0, y1, width=WIRE):
+    box(top, layer, x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2)
+
+
+def hline(top, layer, x0, x1, y):
+    box(top, layer, min(x0, x1) - 0.2, y - WIRE / 2, max(x0, x1) + 0.2, y + WIRE / 2)
+
+
+def via1(top, x, y):
+    box(top, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    box(top, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via2(top, x, y):
+    box(top, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+class Row:
+    """Fingers side by side with gates down, tracks below and above, and tie rails on top.
+
+    Items are (kind, left net, gate net, right net), ("dummy", kind) for a gate without
+    diffusion, or ("gap", width).
+    """
+
+    def __init__(self, top, cells, y0, items, x0=0.0):
+        self.top, self.cells, self.y0 = top, cells, y0
+        self.terminals = []
+        self.fingers = []
+        x = x0
+        for item in items:
+            if item[0] == "gap":
+                x += item[1] - GAP
+                continue
+            kind = item[1] if item[0] == "dummy" else item[0]
+            width, length, pmos = KINDS[kind]
+            gate = (x + 0.34, x + 0.34 + length)
+            if item[0] == "dummy":
+                box(top, GATPOLY, gate[0], y0 - 0.18, gate[1], y0 + width + 0.18)
+            else:
+                top.add(gdstk.Reference(cells[kind], (x, y0)))
+                centre = (gate[0] + gate[1]) / 2
+                box(top, GATPOLY, gate[0], y0 - 0.66, gate[1], y0 - 0.18)
+                box(top, CONT, centre - 0.08, y0 - HEAD - 0.08, centre + 0.08, y0 - HEAD + 0.08)
+                box(top, METAL1, centre - 0.13, y0 - HEAD - 0.18, centre + 0.13, y0 - HEAD + 0.18)
+                self.terminals.append((x + 0.15, y0 + width, item[1], "sd"))
+                self.terminals.append((centre, y0 - HEAD, item[2], "gate"))
+                self.terminals.append((x + length + 0.53, y0 + width, item[3], "sd"))
+            self.fingers.append((x, x + length + 0.68, width, pmos))
+            x += length + 0.68 + GAP
+        self.x1 = x - GAP
+        self.height = max(finger[2] for finger in self.fingers)
+
+    def route(self, below, above, rails, spine_points):
+        top, y0 = self.top, self.y0
+        self.below = {net: y0 - FIRST_BELOW - PITCH * k for k, net in enumerate(below)}
+        self.above = {net: y0 + self.height + FIRST_ABOVE + PITCH * k
+                      for k, net in enumerate(above)}
+        self.rail_y = y0 + self.height + FIRST_ABOVE + PITCH * max(len(above) - 1, 0) + 0.6
+        extents = {}
+        for x, y, net, side in self.terminals:
+            if net in rails:
+                vline(top, METAL1, x, y - 0.1, self.rail_y + 0.5, STUB)
+                continue
+            track = self.below[net] if side == "gate" else self.above[net]
+            vline(top, METAL1, x, y, track, STUB)
+            via1(top, x, track)
+            low, high = extents.get((net, track), (x, x))
+            extents[net, track] = (min(low, x), max(high, x))
+        for (net, track), (low, high) in extents.items():
+            if net in SPINE_X:
+                low = min(low, SPINE_X[net])
+                via2(top, SPINE_X[net], track)
+                spine_points.setdefault(net, []).append(track)
+            hline(top, METAL2, low, high, track)
+
+    def bottom(self, below):
+        return self.y0 - FIRST_BELOW - PITCH * (len(below) - 1) - ROW_GAP
+
+    def span(self, pmos=None):
+        chosen = [f for f in self.fingers if pmos is None or f[3] == pmos]
+        return min(f[0] for f in chosen), max(f[1] for f in chosen)
+
+    def oxide(self, x0=None, x1=None):
+        low, high = self.span()
+        pmos = self.fingers[0][3]
+        margin = 0.62 if pmos else 0.27
+        low = low if x0 is None else x0
+        high = high if x1 is None else x1
+        box(self.top, THICKGATEOX, low - margin, self.y0 - 1.0, high + margin,
+            self.y0 + self.height + 0.62)
+        if pmos:
+            box(self.top, PSD, low - 0.18, self.y0 - 0.9, high + 0.18, self.y0 + self.height + 0.4)
+
+    def well(self, x0, x1):
+        box(self.top, NWELL, x0 - 0.62, self.y0 - 1.0, x1 + 0.62, self.rail_y + 1.3)
+
+    def rail(self, x0, x1):
+        tie_rail(self.top, self.cells["ntap"], x0, x1, self.rail_y, WELL_TIE_PITCH)
+
+
+def tie_rail(top, cell, x0, x1, y, pitch=TIE_PITCH):
+    count = int((x1 - x0 - 1.0) // pitch) + 1
+    offset = (x1 - x0 - 1.0 - pitch * (count - 1)) / 2
+    for k in range(count):
+        top.add(gdstk.Reference(cell, (x0 + offset + pitch * k, y)))
+    box(top, METAL1, x0, y + 0.03, x1, y + 0.97)
+
+
+def main():
+    devices = {kind: ("pmosHV" if pmos else "nmosHV", f"w={width:g}u,l={length:g}u,ng=1")
+               for kind, (width, length, pmos) in KINDS.items()}
+    devices["ptap"] = ("ptap1", "w=1u,l=1u")
+    devices["ntap"] = ("ntap1", "w=1u,l=1u")
+    cells = draw("comp", devices)
+    top = gdstk.Cell(BLOCK)
+    spine_points = {}
+    y = 0.0
+
+    # LOAD ROW
+    # Two fingers a device in a common-centroid row, sources on the left of every finger
+    diode_p = ("ndiode", "vss", "side_p", "side_p")
+    diode_n = ("ndiode", "vss", "side_n", "side_n")
+    cross_p = ("ncross", "vss", "side_n", "side_p")
+    cross_n = ("ncross", "vss", "side_p", "side_n")
+    load_items = [("dummy", "ncross"), diode_p, cross_n, cross_p, diode_n,
+                  diode_n, cross_p, cross_n, diode_p, ("dummy", "ncross")]
+    load_below = ["side_p", "side_n"]
+    load_above = ["side_p", "side_n"]
+    y0 = y + FIRST_BELOW + PITCH * (len(load_below) - 1) + ROW_GAP
+    load = Row(top, cells, y0, load_items)
+    load.route(load_below, load_above, {"vss"}, spine_points)
+    load.oxide()
+    width = load.x1
+    vss_rails = [load.rail_y]
+    y = load.rail_y + 1.0
+
+    # SECOND STAGE AND OUTPUT, NMOS
+    n_items = [("dummy", "ncopy"), ("ncopy", "vss", "side_p", "decide"),
+               ("ncopy", "vss", "side_n", "turn"), ("dummy", "ncopy"),
+               ("n05", "vss", "enhb", "tail"), ("n05", "vss", "enhb", "decide"),
+               ("n05", "vss", "enhb", "enh"), ("n1", "vss", "en", "mid"),
+               ("n1", "mid", "decide", "outb"), ("n1", "vss", "outb", "out"), ("dummy", "n1")]
+    n_below = ["side_p", "side_n", "enhb", "en", "decide", "outb"]
+    n_above = ["decide", "turn", "tail", "enh", "mid", "outb", "out"]
+    y0 = y + ROW_GAP + FIRST_BELOW + PITCH * (len(n_below) - 1)
+    nrow = Row(top, cells, y0, n_items)
+    nrow.route(n_below, n_above, {"vss"}, spine_points)
+    nrow.oxide()
+    width = max(width, nrow.x1)
+    vss_rails.append(nrow.rail_y)
+    y = nrow.rail_y + 1.0
+
+    # INPUT PAIR
+    # Four fingers a side in ABBA order, in their own well on tail
+    pin_p = ("pin", "tail", "inp", "side_p")
+    pin_n = ("pin", "tail", "inn", "side_n")
+    pair_items = [("dummy", "pin"), pin_p, pin_n, pin_n, pin_p, pin_p, pin_n, pin_n, pin_p,
+                  ("dummy", "pin")]
+    pair_below = ["inp", "inn"]
+    pair_above = ["side_p", "side_n"]
+    y0 = y + ROW_GAP + FIRST_BELOW + PITCH * (len(pair_below) - 1)
+    pair = Row(top, cells, y0, pair_items)
+    pair.route(pair_below, pair_above, {"tail"}, spine_points)
+    pair.oxide()
+    low, high = pair.span()
+    pair.well(low, high)
+    pair.rail(low, high)
+    # Tail rail out to its spine
+    box(top, METAL1, SPINE_X["tail"] - 0.2, pair.rail_y + 0.03, low, pair.rail_y + 0.97)
+    via1(top, SPINE_X["tail"], pair.rail_y + 0.5)
+    hline(top, METAL2, SPINE_X["tail"] - 0.2, SPINE_X["tail"] + 0.2, pair.rail_y + 0.5)
+    via2(top, SPINE_X["tail"], pair.rail_y + 0.5)
+    spine_points["tail"].append(pair.rail_y + 0.5)
+    for net in ("inp", "inn"):
+        x = min(t[0] for t in pair.terminals if t[2] == net)
+        label(top, METAL2, net, x, pair.below[net])
+    y = pair.rail_y + 1.3
+
+    # PMOS ROW
+    # Mirror and tails in a common-centroid group, then the second stage and the pulls in the
+    # vddh well, and the output gates in their own vddl well.
+    tail = ("pmirror", "vddh", "ibias", "tail")
+    h_items = [("dummy", "pmirror"), tail, tail, tail, ("pmirror", "vddh", "ibias", "ibias"),
+               tail, tail, tail, ("dummy", "pmirror"), ("p1", "vddh", "turn", "turn"),
+               ("p1", "vddh", "turn", "decide"), ("dummy", "p1"),
+               ("p05", "vddh", "enh", "ibias"), ("p05", "vddh", "enh", "turn"),
+               ("p05", "vddh", "enhb", "enh")]
+    l_items = [("pnand", "vddl", "decide", "outb"), ("pnand", "vddl", "en", "outb"),
+               ("pout", "vddl", "outb", "out")]
+    p_below = ["enh", "enhb", "ibias", "turn", "decide", "en", "outb"]
+    p_above = ["tail", "ibias", "turn", "decide", "enh", "outb", "out"]
+    y0 = y + ROW_GAP + FIRST_BELOW + PITCH * (len(p_below) - 1)
+    prow = Row(top, cells, y0, h_items + [("gap", WELL_GAP)] + l_items)
+    prow.route(p_below, p_above, {"vddh", "vddl"}, spine_points)
+    high_x1 = prow.fingers[len(h_items) - 1][1]
+    low_x0 = prow.fingers[len(h_items)][0]
+    prow.oxide()
+    prow.well(0.0, high_x1)
+    prow.well(low_x0, prow.x1)
+    prow.rail(0.0, high_x1)
+    prow.rail(low_x0, prow.x1)
+    label(top, METAL1, "vddh", 1.0, prow.rail_y + 0.5)
+    label(top, METAL1, "vddl", prow.x1 - 1.0, prow.rail_y + 0.5)
+    width = max(width, prow.x1)
+
+    # TOP TIE
+    # Keeps the well ties of the PMOS rows within LU.b reach of the substrate
+    y = prow.rail_y + 1.3 + 0.5
+    vss_rails.append(y)
+    tie_rail(top, cells["ptap"], 0.0, width, y)
+
+    # VSS STRIP
+    for rail_y in vss_rails:
+        box(top, METAL1, VSS_X, rail_y + 0.03, 0.5, rail_y + 0.97)
+    box(top, METAL1, VSS_X, vss_rails[0] + 0.03, VSS_X + 1.0, vss_rails[-1] + 0.97)
+    for rail_y in vss_rails[:2]:
+        tie_rail(top, cells["ptap"], 0.0, width, rail_y)
+    label(top, METAL1, "vss", VSS_X + 0.5, vss_rails[0] + 0.5)
+
+    # SPINES
+    for net, points in spine_points.items():
+        vline(top, METAL3, SPINE_X[net], min(points), max(points))
+    for net in ("ibias", "en", "enhb", "out"):
+        label(top, METAL3, net, SPINE_X[net], min(spine_points[net]))
+
+    write(top, BLOCK)
+
+
+if __name__ == "__main__":
+    main()
