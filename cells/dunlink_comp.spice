@@ -2,26 +2,31 @@
 
 * BIAS
 xmbias ibias ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.6 uA/um, VSG 0.94 V, tt
-xmtail_a tail ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ six copies, 7.2 uA, for the latency with the longer loads
-xmtail_b tail ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtail_c tail ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtail_d tail ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtail_e tail ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtail_f tail ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtail_a tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ six copies at three times the bias, 21.6 uA, for the latency with the drawn wiring
+xmtail_b tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmtail_c tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmtail_d tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmtail_e tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmtail_f tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * INPUT PAIR
 xmin_p side_p inp tail tail sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 0.15 uA/um, sigma(VT) 0.8 mV
 xmin_n side_n inn tail tail sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * HYSTERETIC LOAD
-xmdio_p side_p side_p vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 6 um long for half the hysteresis spread of 1/4 um
-xmdio_n side_n side_n vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcross_p side_p side_n vss vss sg13_hv_nmos w=1.08u l=6u ng=1 as=0.367p ad=0.367p ps=2.84u pd=2.84u $ 1.08 times the diode for 13 mV of hysteresis
-xmcross_n side_n side_p vss vss sg13_hv_nmos w=1.08u l=6u ng=1 as=0.367p ad=0.367p ps=2.84u pd=2.84u
+* Each load is two parallel fingers, as drawn in the common-centroid row.
+xmdio_p1 side_p side_p vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2/6 um a load, for half the hysteresis spread of 1/4 um
+xmdio_p2 side_p side_p vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdio_n1 side_n side_n vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdio_n2 side_n side_n vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcross_p1 side_p side_n vss vss sg13_hv_nmos w=1.04u l=6u ng=1 as=0.354p ad=0.354p ps=2.76u pd=2.76u $ 1.04 times the diode, for a trip point early on the envelope step
+xmcross_p2 side_p side_n vss vss sg13_hv_nmos w=1.04u l=6u ng=1 as=0.354p ad=0.354p ps=2.76u pd=2.76u
+xmcross_n1 side_n side_p vss vss sg13_hv_nmos w=1.04u l=6u ng=1 as=0.354p ad=0.354p ps=2.76u pd=2.76u
+xmcross_n2 side_n side_p vss vss sg13_hv_nmos w=1.04u l=6u ng=1 as=0.354p ad=0.354p ps=2.76u pd=2.76u
 
 * SECOND STAGE
-xmpull_n decide side_p vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/4 um, about 1.5 times the diode current
-xmturn_n turn side_n vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpull_n decide side_p vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2/2 um, about three times the diode current, to drive decide
+xmturn_n turn side_n vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmturn_p turn turn vddh vddh sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, its offset is past the latch
 xmpull_p decide turn vddh vddh sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -12,13 +12,14 @@ BLOCK = "dunlink_comp"
 KINDS = {
     "pin": (4.0, 2.0, True),
     "pmirror": (2.0, 2.0, True),
+    "ptail": (6.0, 2.0, True),
     "p1": (1.0, 1.0, True),
     "p05": (0.5, 0.5, True),
     "pnand": (1.0, 0.5, True),
     "pout": (2.0, 0.5, True),
-    "ndiode": (0.5, 6.0, False),
-    "ncross": (0.54, 6.0, False),
-    "ncopy": (1.0, 4.0, False),
+    "ndiode": (1.0, 6.0, False),
+    "ncross": (1.04, 6.0, False),
+    "ncopy": (2.0, 2.0, False),
     "n05": (0.5, 0.6, False),
     "n1": (1.0, 0.6, False),
 }
@@ -36,7 +37,8 @@ ROW_GAP = 0.6           # from a rail to the first track of the row above
 TIE_PITCH = 1.5
 WELL_TIE_PITCH = 3.0    # the ntap's nBuLay needs 1.5 um between tiles (NBL.b)
 
-SPINES = ["side_p", "side_n", "tail", "ibias", "decide", "turn", "enh", "enhb", "en", "outb",
+# Side, decide and turn spines sit between quiet ones, to keep their coupling low
+SPINES = ["side_p", "enhb", "side_n", "en", "tail", "decide", "ibias", "turn", "enh", "outb",
           "out"]
 SPINE_X = {net: -1.0 - PITCH * k for k, net in enumerate(SPINES)}
 VSS_X = SPINE_X[SPINES[-1]] - 2.0       # left edge of the vss strip
@@ -168,8 +170,8 @@ def main():
     cross_n = ("ncross", "vss", "side_p", "side_n")
     load_items = [("dummy", "ncross"), diode_p, cross_n, cross_p, diode_n,
                   diode_n, cross_p, cross_n, diode_p, ("dummy", "ncross")]
-    load_below = ["side_p", "side_n"]
-    load_above = ["side_p", "side_n"]
+    load_below = ["side_p", None, None, "side_n"]
+    load_above = ["side_n", None, None, "side_p"]
     y0 = y + FIRST_BELOW + PITCH * (len(load_below) - 1) + ROW_GAP
     load = Row(top, cells, y0, load_items)
     load.route(load_below, load_above, {"vss"}, spine_points)
@@ -184,8 +186,8 @@ def main():
                ("n05", "vss", "enhb", "tail"), ("n05", "vss", "enhb", "decide"),
                ("n05", "vss", "enhb", "enh"), ("n1", "vss", "en", "mid"),
                ("n1", "mid", "decide", "outb"), ("n1", "vss", "outb", "out"), ("dummy", "n1")]
-    n_below = ["side_p", "side_n", "enhb", "en", "decide", "outb"]
-    n_above = ["decide", "turn", "tail", "enh", "mid", "outb", "out"]
+    n_below = ["side_p", "enhb", "side_n", "en", "decide", None, "outb"]
+    n_above = ["decide", "enh", "turn", "tail", "outb", "mid", "out"]
     y0 = y + ROW_GAP + FIRST_BELOW + PITCH * (len(n_below) - 1)
     nrow = Row(top, cells, y0, n_items)
     nrow.route(n_below, n_above, {"vss"}, spine_points)
@@ -201,7 +203,7 @@ def main():
     pair_items = [("dummy", "pin"), pin_p, pin_n, pin_n, pin_p, pin_p, pin_n, pin_n, pin_p,
                   ("dummy", "pin")]
     pair_below = ["inp", "inn"]
-    pair_above = ["side_p", "side_n"]
+    pair_above = ["side_n", None, None, "side_p"]
     y0 = y + ROW_GAP + FIRST_BELOW + PITCH * (len(pair_below) - 1)
     pair = Row(top, cells, y0, pair_items)
     pair.route(pair_below, pair_above, {"tail"}, spine_points)
@@ -223,16 +225,16 @@ def main():
     # PMOS ROW
     # Mirror and tails in a common-centroid group, then the second stage and the pulls in the
     # vddh well, and the output gates in their own vddl well.
-    tail = ("pmirror", "vddh", "ibias", "tail")
-    h_items = [("dummy", "pmirror"), tail, tail, tail, ("pmirror", "vddh", "ibias", "ibias"),
-               tail, tail, tail, ("dummy", "pmirror"), ("p1", "vddh", "turn", "turn"),
+    tail = ("ptail", "vddh", "ibias", "tail")
+    h_items = [("dummy", "ptail"), tail, tail, tail, ("pmirror", "vddh", "ibias", "ibias"),
+               tail, tail, tail, ("dummy", "ptail"), ("p1", "vddh", "turn", "turn"),
                ("p1", "vddh", "turn", "decide"), ("dummy", "p1"),
                ("p05", "vddh", "enh", "ibias"), ("p05", "vddh", "enh", "turn"),
                ("p05", "vddh", "enhb", "enh")]
     l_items = [("pnand", "vddl", "decide", "outb"), ("pnand", "vddl", "en", "outb"),
                ("pout", "vddl", "outb", "out")]
-    p_below = ["enh", "enhb", "ibias", "turn", "decide", "en", "outb"]
-    p_above = ["tail", "ibias", "turn", "decide", "enh", "outb", "out"]
+    p_below = ["turn", "enh", "decide", "enhb", "ibias", "en", "outb"]
+    p_above = ["turn", "tail", "ibias", "decide", "enh", "outb", "out"]
     y0 = y + ROW_GAP + FIRST_BELOW + PITCH * (len(p_below) - 1)
     prow = Row(top, cells, y0, h_items + [("gap", WELL_GAP)] + l_items)
     prow.route(p_below, p_above, {"vddh", "vddl"}, spine_points)
