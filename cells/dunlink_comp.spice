@@ -2,12 +2,12 @@
 
 * BIAS
 xmbias ibias ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.6 uA/um, VSG 0.94 V, tt
-xmtail_a tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ six copies at three times the bias, 21.6 uA, for the latency with the drawn wiring
-xmtail_b tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmtail_c tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmtail_d tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmtail_e tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmtail_f tail ibias vddh vddh sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmtail_a tail ibias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ six copies at twice the bias, 14.4 uA, for the latency with the drawn wiring
+xmtail_b tail ibias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail_c tail ibias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail_d tail ibias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail_e tail ibias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail_f tail ibias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * INPUT PAIR
 xmin_p side_p inp tail tail sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 0.15 uA/um, sigma(VT) 0.8 mV
@@ -19,16 +19,16 @@ xmdio_p1 side_p side_p vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=
 xmdio_p2 side_p side_p vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdio_n1 side_n side_n vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdio_n2 side_n side_n vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcross_p1 side_p side_n vss vss sg13_hv_nmos w=1.04u l=6u ng=1 as=0.354p ad=0.354p ps=2.76u pd=2.76u $ 1.04 times the diode, for a trip point early on the envelope step
-xmcross_p2 side_p side_n vss vss sg13_hv_nmos w=1.04u l=6u ng=1 as=0.354p ad=0.354p ps=2.76u pd=2.76u
-xmcross_n1 side_n side_p vss vss sg13_hv_nmos w=1.04u l=6u ng=1 as=0.354p ad=0.354p ps=2.76u pd=2.76u
-xmcross_n2 side_n side_p vss vss sg13_hv_nmos w=1.04u l=6u ng=1 as=0.354p ad=0.354p ps=2.76u pd=2.76u
+xmcross_p1 side_p side_n vss vss sg13_hv_nmos w=1.03u l=6u ng=1 as=0.350p ad=0.350p ps=2.74u pd=2.74u $ 1.03 times the diode, for a trip point early on the envelope step
+xmcross_p2 side_p side_n vss vss sg13_hv_nmos w=1.03u l=6u ng=1 as=0.350p ad=0.350p ps=2.74u pd=2.74u
+xmcross_n1 side_n side_p vss vss sg13_hv_nmos w=1.03u l=6u ng=1 as=0.350p ad=0.350p ps=2.74u pd=2.74u
+xmcross_n2 side_n side_p vss vss sg13_hv_nmos w=1.03u l=6u ng=1 as=0.350p ad=0.350p ps=2.74u pd=2.74u
 
 * SECOND STAGE
-xmpull_n decide side_p vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2/2 um, about three times the diode current, to drive decide
-xmturn_n turn side_n vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpull_n decide side_p vss vss sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/3 um, the diode current
+xmturn_n turn side_n vss vss sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmturn_p turn turn vddh vddh sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, its offset is past the latch
-xmpull_p decide turn vddh vddh sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpull_p decide turn vddh vddh sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice turn_p for a faster rising decide
 
 * POWER-DOWN PULLS
 xmenh_p enh enhb vddh vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum at the rated lengths

@@ -12,14 +12,15 @@ BLOCK = "dunlink_comp"
 KINDS = {
     "pin": (4.0, 2.0, True),
     "pmirror": (2.0, 2.0, True),
-    "ptail": (6.0, 2.0, True),
+    "ptail": (4.0, 2.0, True),
     "p1": (1.0, 1.0, True),
+    "p2": (2.0, 1.0, True),
     "p05": (0.5, 0.5, True),
     "pnand": (1.0, 0.5, True),
     "pout": (2.0, 0.5, True),
     "ndiode": (1.0, 6.0, False),
-    "ncross": (1.04, 6.0, False),
-    "ncopy": (2.0, 2.0, False),
+    "ncross": (1.03, 6.0, False),
+    "ncopy": (1.0, 3.0, False),
     "n05": (0.5, 0.6, False),
     "n1": (1.0, 0.6, False),
 }
@@ -228,7 +229,7 @@ def main():
     tail = ("ptail", "vddh", "ibias", "tail")
     h_items = [("dummy", "ptail"), tail, tail, tail, ("pmirror", "vddh", "ibias", "ibias"),
                tail, tail, tail, ("dummy", "ptail"), ("p1", "vddh", "turn", "turn"),
-               ("p1", "vddh", "turn", "decide"), ("dummy", "p1"),
+               ("p2", "vddh", "turn", "decide"), ("dummy", "p1"),
                ("p05", "vddh", "enh", "ibias"), ("p05", "vddh", "enh", "turn"),
                ("p05", "vddh", "enhb", "enh")]
     l_items = [("pnand", "vddl", "decide", "outb"), ("pnand", "vddl", "en", "outb"),
