@@ -11,12 +11,14 @@ xmbias4 ibias ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=
 * INPUT DIVIDERS
 * The ground caps are a third of the planned 0.15 pF, because a follower gain near 0.7 left the
 * 1 V step short of 50 mV. The gates then see 0.83 of each node.
-xcin_p tank_p gate_p cap_cmim w=15.3u l=15.3u $ 0.35 pF
+* The coupling caps have their Metal5 plates on the tank nodes, so that the plate's own capacitance
+* to the substrate loads the tank and not the divider.
+xcin_p gate_p tank_p cap_cmim w=15.3u l=15.3u $ 0.35 pF
 xcgnd_p gate_p vss cap_cmim w=5.8u l=5.8u $ 0.05 pF
-xrb_p gate_p ibias vss rhigh w=0.5u l=85u b=0 $ 250 kohm, 0.1 us with the gate caps, under 1% of the step lost at 13.56 MHz
-xcin_n tank_n gate_n cap_cmim w=15.3u l=15.3u
+xrb_p gate_p ibias vss rhigh w=0.5u l=13.6u b=5 $ 250 kohm (85 um in six legs), 0.1 us with the gate caps, under 1% of the step lost at 13.56 MHz
+xcin_n gate_n tank_n cap_cmim w=15.3u l=15.3u
 xcgnd_n gate_n vss cap_cmim w=5.8u l=5.8u
-xrb_n gate_n ibias vss rhigh w=0.5u l=85u b=0
+xrb_n gate_n ibias vss rhigh w=0.5u l=13.6u b=5
 
 * PEAK DETECTOR
 * The follower drains sit one diode below VDDH to keep the gate-drain voltage inside the hv
@@ -26,7 +28,8 @@ xmdrain drain drain supply supply sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p 
 xcdrain drain vss cap_cmim w=18u l=18u $ 0.5 pF supplies the peak current
 xmfol_p drain gate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.25 uA/um mean, gm/ID 21, tt
 xmfol_n drain gate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xchold hold vss cap_cmim w=26u l=26u $ 1 pF
+xchold1 hold vss cap_cmim w=18.26u l=18.26u $ 1 pF in two units of the 0.5 pF array
+xchold2 hold vss cap_cmim w=18.26u l=18.26u
 xmsink hold ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 1 uA, one gate bias unit
 
 * PRE-CHARGE BOOST
@@ -34,12 +37,18 @@ xmsink hold ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.
 * density charge hold and ref, so the hold level is the same and the charging tail is four times
 * faster. The boost followers are switched in their drains, because a switch at their sources
 * would drop tens of mV at the peak current and lower the hold level.
-xmboost_p1 boostdrain gate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copies of the followers
-xmboost_n1 boostdrain gate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmboost_p2 boostdrain gate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmboost_n2 boostdrain gate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmboost_p3 boostdrain gate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmboost_n3 boostdrain gate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost_p1 boostdrain boostgate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copies of the followers
+xmboost_n1 boostdrain boostgate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost_p2 boostdrain boostgate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost_n2 boostdrain boostgate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost_p3 boostdrain boostgate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost_n3 boostdrain boostgate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The boost gates follow the dividers only until the pre-charge ends and are grounded after it.
+* Left on the dividers, their gate capacitance cost about 5% of the envelope step.
+xmbgate_p gate_p early boostgate_p vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ smallest junction on the divider
+xmbgate_n gate_n early boostgate_n vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbgnd_p boostgate_p earlyb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbgnd_n boostgate_n earlyb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmboost_on boostdrain earlyb drain vddh sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as wide as a follower, for the peak current
 xmsink_on hold early boostsink vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ in series with current sinks, so its size hardly matters
 xmboostsink1 boostsink ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -47,12 +56,33 @@ xmboostsink2 boostsink ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=
 xmboostsink3 boostsink ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * RIPPLE FILTER
-xrfilt hold env vss rppd w=0.5u l=97.5u b=0 $ 50 kohm, 75 ns
-xcfilt env vss cap_cmim w=31.6u l=31.6u $ 1.5 pF
+xrfilt hold env vss rppd w=0.5u l=23.83u b=3 $ 50 kohm (97.5 um in four legs), 75 ns
+xcfilt1 env vss cap_cmim w=18.26u l=18.26u $ 1.5 pF in three units
+xcfilt2 env vss cap_cmim w=18.26u l=18.26u
+xcfilt3 env vss cap_cmim w=18.26u l=18.26u
 
 * SLOW REFERENCE
-xrslow env ref vss rppd w=0.5u l=2920u b=0 $ 1.5 Mohm
-xcslow ref vss cap_cmim w=81.6u l=81.6u $ 10 pF
+xrslow env ref vss rppd w=0.5u l=90.55u b=31 $ 1.5 Mohm (2920 um in 32 legs)
+xcslow1 ref vss cap_cmim w=18.26u l=18.26u $ 10 pF in twenty units
+xcslow2 ref vss cap_cmim w=18.26u l=18.26u
+xcslow3 ref vss cap_cmim w=18.26u l=18.26u
+xcslow4 ref vss cap_cmim w=18.26u l=18.26u
+xcslow5 ref vss cap_cmim w=18.26u l=18.26u
+xcslow6 ref vss cap_cmim w=18.26u l=18.26u
+xcslow7 ref vss cap_cmim w=18.26u l=18.26u
+xcslow8 ref vss cap_cmim w=18.26u l=18.26u
+xcslow9 ref vss cap_cmim w=18.26u l=18.26u
+xcslow10 ref vss cap_cmim w=18.26u l=18.26u
+xcslow11 ref vss cap_cmim w=18.26u l=18.26u
+xcslow12 ref vss cap_cmim w=18.26u l=18.26u
+xcslow13 ref vss cap_cmim w=18.26u l=18.26u
+xcslow14 ref vss cap_cmim w=18.26u l=18.26u
+xcslow15 ref vss cap_cmim w=18.26u l=18.26u
+xcslow16 ref vss cap_cmim w=18.26u l=18.26u
+xcslow17 ref vss cap_cmim w=18.26u l=18.26u
+xcslow18 ref vss cap_cmim w=18.26u l=18.26u
+xcslow19 ref vss cap_cmim w=18.26u l=18.26u
+xcslow20 ref vss cap_cmim w=18.26u l=18.26u
 
 * PRE-CHARGE TIMER
 * A third of a gate bias unit discharges the timer cap from VDDH once enabled, and the pre-charge
@@ -84,6 +114,6 @@ xmshort_n hold early ref vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=
 xmshort_p hold earlyb ref vddh sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmaverage_n hold readyb average vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmaverage_p hold ready average vddh sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xraverage average ref vss rppd w=0.5u l=97.5u b=0 $ 50 kohm
+xraverage average ref vss rppd w=0.5u l=23.83u b=3 $ 50 kohm (97.5 um in four legs)
 
 .ends dunlink_envdet
