@@ -337,9 +337,11 @@ def main():
     y = well_top + 0.8
 
     # FOLLOWER ROW
-    # The tank_n half is the mirror image of the tank_p half about the axis. Boost copies sit
-    # between the followers, a dummy at each end, and the gate_p track is the first below the
-    # heads, short and beside nets that are quiet after the pre-charge.
+    # Only the tank_p half is listed. Row(mirror=True) places its reflection about x = 0 with the
+    # _p nets renamed _n, and the divider caps below are drawn once through sx(), so both tank
+    # nodes and both gates see the same load. Boost copies sit between the followers, a dummy at
+    # each end, and the gate_p track is the first below the heads, short and beside nets that are
+    # quiet after the pre-charge.
     f_left = [("res", "rbias", "gate_p", "ibias"), ("gap", 0.2),
               ("n05", "bgnd_p", "vss", "earlyb", "boostgate_p"),
               ("n05", "bgate_p", "gate_p", "early", "boostgate_p"),
