@@ -52,6 +52,22 @@ The crossings of the specification's ranges were run once outside CI and are rec
 
 The external capacitor C2 sets the code-0 tank 2 pF above the value that resonates L2 with the load, 32.08 pF in all, so that the depth rises with the code. The top with the extracted bank adds 0.16 pF across the tank at code 0 (a small-signal run at 13.56 MHz and tt, of which the bank is 0.08 pF), so C2 is 31.92 pF. A user with another detector load or bank parasitics subtracts the top's own code-0 capacitance from 32.08 pF in the same way.
 
+## The drawn detector
+
+![dunlink_envdet](doc/envdet_layout.png)
+
+`layout/dunlink_envdet.py` draws the envelope detector in 100.2 x 160.1 um (16,042 um2). Two rows of 1.5/10 um bias and sink units with a dummy at each end are placed at the bottom, then the switch row, the PMOS row and the follower row. The follower row is drawn once for tank_p and reflected about the vertical axis for tank_n, and the coupling caps, ground caps and bias resistors of the dividers are reflected with it, so both tank nodes and both gates see the same load. In the extracted netlist gate_p and gate_n carry 8.2 fF of wiring each, and tank_p and tank_n 6.4 fF. The hold, filter and reference caps form one array of 25 cap_cmim units of 0.5 pF (2 on hold, 3 on env, 20 on ref) whose Metal5 plates are one vss sheet, and the bent rppd resistors lie under it. Every part of every N+ area lies within 6.3 um of a substrate tie.
+
+We measure the block alone in its own configuration, `signoff/dunlink_envdet.toml`, whose row envdet_step drives the extracted detector between ideal tank sources.
+
+| Corner | envdet_step (mV) | env_step_mv, downlink (mV) | latency_us, downlink (us) |
+|---|---|---|---|
+| tt | 59.74 | 58.17 | 0.379 |
+| ss_cold | 60.80 | 59.42 | 0.428 |
+| ff_hot | 57.84 | 55.79 | 0.338 |
+
+The downlink figures are at a 1 V tank with the extracted bank and detector and the other blocks as schematics, and every run decoded the word without a bit error. The 10 mismatch samples of downlink_decode_mismatch at tt also decoded without error, with env_step_mv between 58.05 and 58.33 mV. The planted fault `tests/faults/envdet_divider.patch` draws the divider ground caps at the coupling cap's 0.35 pF in the layout and the schematic alike. It leaves 31.5 to 33.0 mV, and envdet_step catches it at every corner.
+
 ## Using it
 
 ```
