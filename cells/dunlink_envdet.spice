@@ -43,12 +43,13 @@ xmboost_p2 boostdrain boostgate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36
 xmboost_n2 boostdrain boostgate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmboost_p3 boostdrain boostgate_p hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmboost_n3 boostdrain boostgate_n hold vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* The boost gates follow the dividers only until the pre-charge ends and are grounded after it.
-* Left on the dividers, their gate capacitance cost about 5% of the envelope step.
+* The boost gates follow the dividers only until the pre-charge ends and are then tied to hold.
+* Left on the dividers, their gate capacitance cost about 5% of the envelope step. Grounded, they
+* pulled charge out of hold through their own gate capacitance just as ref began to average it.
 xmbgate_p gate_p early boostgate_p vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ smallest junction on the divider
 xmbgate_n gate_n early boostgate_n vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbgnd_p boostgate_p earlyb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbgnd_n boostgate_n earlyb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbgnd_p boostgate_p earlyb hold vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbgnd_n boostgate_n earlyb hold vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmboost_on boostdrain earlyb drain vddh sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as wide as a follower, for the peak current
 xmsink_on hold early boostsink vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ in series with current sinks, so its size hardly matters
 xmboostsink1 boostsink ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -343,7 +343,7 @@ def main():
     # each end, and the gate_p track is the first below the heads, short and beside nets that are
     # quiet after the pre-charge.
     f_left = [("res", "rbias", "gate_p", "ibias"), ("gap", 0.2),
-              ("n05", "bgnd_p", "vss", "earlyb", "boostgate_p"),
+              ("n05", "bgnd_p", "hold", "earlyb", "boostgate_p"),
               ("n05", "bgate_p", "gate_p", "early", "boostgate_p"),
               ("dummy", "n4"),
               ("n4", "fol_p", "drain", "gate_p", "hold"),
