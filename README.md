@@ -66,7 +66,7 @@ We measure the block alone in its own configuration, `signoff/dunlink_envdet.tom
 | ss_cold | 60.86 | 59.44 | 0.438 |
 | ff_hot | 57.89 | 55.85 | 0.340 |
 
-The downlink figures are at a 1 V tank with the extracted bank and detector and the other blocks as schematics, and every run decoded the word without a bit error. The 10 mismatch samples of downlink_decode_mismatch at tt also decoded without error, with env_step_mv between 58.05 and 58.33 mV. The planted fault `tests/faults/envdet_divider.patch` draws the divider ground caps at the coupling cap's 0.35 pF in the layout and the schematic alike. It leaves 31.7 to 33.5 mV, and envdet_step catches it at every corner.
+The downlink figures are at a 1 V tank with the extracted bank and detector and the other blocks as schematics, and every run decoded the word without a bit error. The 10 mismatch samples of downlink_decode_mismatch at tt also decoded without error, with env_step_mv between 58.08 and 58.36 mV. The planted fault `tests/faults/envdet_divider.patch` draws the divider ground caps at the coupling cap's 0.35 pF in the layout and the schematic alike. It leaves 31.7 to 33.5 mV, and envdet_step catches it at every corner.
 
 ## Using it
 
