@@ -38,6 +38,11 @@ xenvdet tank_p tank_n env ref ibdet ready enh enhb vddh 0 dunlink_envdet
 xcomp env ref rx ibcomp en enhb vddl vddh 0 dunlink_comp
 crx rx 0 50f
 
+* With the receive blocks extracted, the Sparse solver stopped at the first time point at ss, 85 C
+* and low supplies. KLU runs it, and on that point it put every rx edge of the first phase within
+* 0.5 ns of a run with Sparse and a 1 Tohm shunt on every node.
+.options klu
+
 .tran 2.5n {tstop} 0 2.5n
 
 .control

@@ -2,6 +2,7 @@
 
 * BIAS
 xmbias ibias ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.6 uA/um, VSG 0.94 V, tt
+xcbias ibias vddh cap_cmim w=18u l=18u $ 0.49 pF holds ibias when the decision kicks the tail gates
 xmtail_a tail ibias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ six copies at twice the bias, 14.4 uA, for the latency with the drawn wiring
 xmtail_b tail ibias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmtail_c tail ibias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 import gdstk
 
-from devices import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1, VIA2,
-                     box, draw, label, write)
+from devices import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
+                     THICKGATEOX, TOPMETAL1, VIA1, VIA2, VIA3, box, draw, label, top_via, via_stack,
+                     write)
 
 BLOCK = "dunlink_comp"
 
@@ -158,6 +159,7 @@ def main():
                for kind, (width, length, pmos) in KINDS.items()}
     devices["ptap"] = ("ptap1", "w=1u,l=1u")
     devices["ntap"] = ("ntap1", "w=1u,l=1u")
+    devices["cbias"] = ("cmim", "w=18u,l=18u")
     cells = draw("comp", devices)
     top = gdstk.Cell(BLOCK)
     spine_points = {}
@@ -255,6 +257,23 @@ def main():
     y = prow.rail_y + 1.3 + 0.5
     vss_rails.append(y)
     tie_rail(top, cells["ptap"], 0.0, width, y)
+
+    # BIAS CAP
+    # Over the PMOS row, bottom plate on vddh, top plate out to the ibias spine
+    cap_x, cap_y = 2.0, y + 3.0
+    top.add(gdstk.Reference(cells["cbias"], (cap_x, cap_y)))
+    tab_x = cap_x + 6.0
+    box(top, METAL5, tab_x - 0.5, prow.rail_y + 0.1, tab_x + 0.5, cap_y)
+    via_stack(top, tab_x, prow.rail_y + 0.5, 1, 5)
+    pad_x, pad_y = cap_x - 2.5, cap_y + 9.0
+    box(top, TOPMETAL1, pad_x, pad_y - 0.82, cap_x + 1.0, pad_y + 0.82)
+    landing = top_via(top, pad_x, pad_y)
+    hline(top, METAL4, pad_x, SPINE_X["ibias"], landing)
+    box(top, VIA3, SPINE_X["ibias"] - 0.095, landing - 0.095, SPINE_X["ibias"] + 0.095,
+        landing + 0.095)
+    box(top, METAL3, SPINE_X["ibias"] - 0.15, landing - 0.15, SPINE_X["ibias"] + 0.15,
+        landing + 0.15)
+    spine_points["ibias"].append(landing)
 
     # VSS STRIP
     for rail_y in vss_rails:

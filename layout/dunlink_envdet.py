@@ -5,9 +5,9 @@ import math
 
 import gdstk
 
-from devices import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
-                     THICKGATEOX, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, box, draw, label,
-                     write)
+from devices import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
+                     THICKGATEOX, TOPMETAL1, VIA1, VIA2, VIA3, box, draw, label, top_via,
+                     via_stack, write)
 
 BLOCK = "dunlink_envdet"
 
@@ -62,27 +62,6 @@ UNIT_GAP = 1.1
 REF_GAP = 4.4           # between columns 1 and 2, where the ref strip leaves the array
 MIM_MARGIN = 0.6
 PLATE_INSET = 0.31      # top plate inside the MIM
-
-
-def via_stack(top, x, y, low, high):
-    """Vias centred at (x, y) from metal level low to high (1 = Metal1 ... 5 = Metal5)."""
-    metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
-    vias = [VIA1, VIA2, VIA3, VIA4]
-    for level in range(low, high):
-        box(top, vias[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for level in range(low, high + 1):
-        half = 0.15 if level == 1 else 0.19
-        box(top, metals[level - 1], x - half, y - half, x + half, y + half)
-
-
-def top_via(top, x, y):
-    """TopMetal1 down to a Metal5 island at (x, y), and a Via4 below it to Metal4."""
-    box(top, TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    box(top, TOPMETAL1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-    box(top, METAL5, x - 0.35, y - 0.95, x + 0.35, y + 0.35)
-    box(top, VIA4, x - 0.095, y - 0.75, x + 0.095, y - 0.56)
-    box(top, METAL4, x - 0.15, y - 0.8, x + 0.15, y - 0.51)
-    return y - 0.655
 
 
 def hline(top, layer, x0, x1, y):
