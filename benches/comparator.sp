@@ -1,6 +1,8 @@
 dunlink comparator: hysteresis, trip points and delay through the filter resistors
 
-.param vmid = 0.8
+* The detector's ref at a 1 V tank at tt (0.579 V in model_ber), the smallest carrier, whose
+* ripple the hysteresis must clear
+.param vmid = 0.58
 .param span = 60m
 .param tri = 1
 .param tstart = 8u

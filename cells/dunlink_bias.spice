@@ -44,7 +44,10 @@ xncomp_b ibcomp lpo vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.6
 
 * START-UP
 * A quarter copy of the loop current charges kick to VDDH and turns the injection off. kick has
-* no other path once enabled, so the start-up then draws nothing.
+* no other path once enabled, so the start-up then draws nothing. Its cap to vss holds kick low
+* while VDDH ramps, because the drawn wiring and junctions to VDDH and enh otherwise lifted it to
+* 0.8 of VDDH and a slow ramp left the loop at zero current at ss_cold.
+xckick kick vss cap_cmim w=8.2u l=8.2u $ 0.1 pF, about five times kick's own capacitance
 xpkick kick pbias vddh vddh sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnkick kick enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpsen inject enhb vddh vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
 corner. The table keeps each fault that held, the fix we built, and the bench and row that cover it.
 Rows R8 and R9 came from a second reading of the plan and were checked here by simulation or by test.
-Rows R10 to R18 came from a review of the first circuit. "Now" gives the state of the covering rows in
-run C of the README, at tt, ss_cold and ff_hot.
+Rows R10 to R18 came from a review of the first circuit, and rows R19 to R30 from a review of the
+finished specification before the receive path was drawn. "Now" gives the state of the covering rows
+at tt, ss_cold and ff_hot, in run C of the README for rows R1 to R18 and in run H for rows R19 to R30.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +157,95 @@ run C of the README, at tt, ss_cold and ff_hot.
      - Boosted followers pre-charge hold and ref until a local timer ends the pre-charge at about half the ready delay. ref then averages hold through 50 kohm until ready, so it is released on the mean of the envelope. The gate bias takes four times the current, so the envelope settles within about 1 us of en.
      - enable_time at every corner and three project rows at the crossing points
      - met, 2.38 us at worst (ss, -20 C, high supplies); crossings in doc/crossings.md
+   * - R19
+     - envelope_step read 53.9 mV at ff_hot against 50 mV, because the boost followers' gates stayed on
+       the dividers after the pre-charge and took about 5% of the step. Drawn wiring at gate_p and
+       gate_n adds to the 0.05 pF ground caps and lowers the divider's 0.83 further.
+     - high
+     - The boost gates follow the dividers through small hv switches while early is high and are
+       tied to hold after it, so the followers alone load the dividers. Tied to vss instead, they
+       pulled charge out of hold as ref began to average it. The detector is drawn with the tank_p
+       and tank_n halves as mirror images.
+     - envelope_step_margin (at least 55 mV at every corner on the extracted detector),
+       downlink_decode_mismatch
+     - NOW_R19
+   * - R20
+     - The uplink, downlink, rx and system benches reach their operating point only through ngspice's
+       transient fallback, so a node may float at t = 0.
+     - low
+     - The failing node is each driver's rail, set only by leakage. A bleed would draw power-down
+       current, so the rails stay and every bench reads its figures after settling, as the note on the
+       top's operating point gives.
+     - the note in doc/failures/ and the benches' read windows
+     - documented
+   * - R21
+     - signoff runs no antenna rules, and the bank's gate lines and the receive blocks' wiring reach
+       gates over long runs of metal.
+     - medium
+     - ``make rules`` runs the kit's antenna deck on one thread on every drawn block and fails on a
+       violation. signoff/pending keeps the tool row.
+     - make rules (layout/antenna.py)
+     - NOW_R21
+   * - R22
+     - The switches' high level, on which Ron and the step rest, was quoted from a bench no longer run.
+     - low
+     - The uplink bench prints gate_high_v, the lowest closed-gate voltage while code 8 is closed, and
+       the datasheet quotes the run.
+     - uplink bench
+     - NOW_R22
+   * - R23
+     - The README's CI figures came from a run that shared the machine.
+     - low
+     - CI is measured once at the end, on a clean clone with nothing else running.
+     - the README's CI record
+     - NOW_R23
+   * - R24
+     - latency_us read 0.44 us at ss_cold and 1 V against the 0.5 us of the decoder's alignment, and
+       the drawn detector and comparator add capacitance on the path.
+     - medium
+     - A project row latency_margin of at most 0.45 us at every corner and amplitude, judged with the
+       detector and comparator extracted.
+     - latency_margin
+     - NOW_R24
+   * - R25
+     - bias_startup_open patched only the schematic, so once the reference is drawn either LVS fails
+       and the run errors or the unchanged layout passes.
+     - high
+     - The patch makes the same slip in layout/dunlink_bias.py and cells/dunlink_bias.spice, and its
+       fault entry rebuilds the layout.
+     - faults check of signoff/dunlink.toml (reference_startup)
+     - NOW_R25
+   * - R26
+     - .ci/run named two configurations, so new ones would never run.
+     - medium
+     - CI runs every configuration in signoff/ that is not a limits file.
+     - .ci/run
+     - done
+   * - R27
+     - A planted fault that changes only a drawn size fails LVS first, and one near the margin is
+       caught only inside a window of about 1 mV.
+     - medium
+     - The detector's fault draws the divider ground caps with the coupling cap's size (0.35 pF) in
+       the layout and the schematic alike, which leaves about 0.57 of the step.
+     - faults check of signoff/dunlink_envdet.toml (envdet_step)
+     - NOW_R27
+   * - R28
+     - tools/datasheet.py labelled each row's source from fixed lists of bench names.
+     - low
+     - Each row's source comes from the cells its bench holds and which of them have a layout key.
+     - make datasheet, tests/test_datasheet.py
+     - done
+   * - R29
+     - The model benches included schematics of blocks from cells/ directly.
+     - low
+     - Every block is named in the command bench's ``cell`` list and the direct includes are gone.
+     - model and model_ber benches
+     - done
+   * - R30
+     - The comparator's hysteresis had a sigma of 2.8 mV about a 9.9 mV mean over 30 mismatch
+       samples, so a part could toggle on the envelope's ripple (about 1.5 mV peak to peak at a 1 V
+       idle carrier). The 1.08 ratio of 1/4 um loads made the mismatch move it by about 28% a sigma.
+     - medium
+     - FIX_R30
+     - comparator_hysteresis_low (mean less three sigma at least 4 mV over 30 samples)
+     - NOW_R30

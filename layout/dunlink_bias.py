@@ -29,6 +29,7 @@ VARIANTS = {
     "rs": ("rppd", "w=0.5u,l=74.64u,b=1"),
     "c5": ("cmim", "w=5u,l=5u"),
     "c18": ("cmim", "w=18u,l=18u"),
+    "c8": ("cmim", "w=8.2u,l=8.2u"),
 }
 
 # Rows, left to right: instance, variant, drain, gate, source. None is a dummy with the
@@ -396,6 +397,15 @@ def main():
     stack(top, lsx_x, 15.0, 3, 5)
     top_plate(top, lsx_x - 0.3, y_vddh + 0.5, ((lsx_x - 1.12, 16.0), (lsx_x + 0.52, y_vddh)))
     stack(top, lsx_x - 0.3, y_vddh + 0.5, 1, 5)
+
+    # Kick cap between the lsy and ramp caps, its top plate down onto the kick spine below it
+    kick_x = SPINES["kick"][0]
+    block.place("c8", kick_x - 6.6, 11.2)
+    box(top, METAL5, kick_x - 5.0, 0.0, kick_x - 4.0, 11.0)
+    stack(top, kick_x - 4.5, 0.5, 1, 5)
+    top_plate(top, kick_x, 9.4, ((kick_x - 0.8, 10.0), (kick_x + 0.8, 12.0)))
+    stack(top, kick_x, 9.4, 3, 5)
+    spine(block, kick_x, 9.4, tracks["m"]["kick"])
 
     # PORTS
     for net in ("en", "enh", "enhb", "lpo"):
