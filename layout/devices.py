@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -47,10 +48,13 @@ def draw(block, devices):
     for name, (device, params) in devices.items():
         path = folder / f"{name}.gds"
         path.unlink(missing_ok=True)
-        result = subprocess.run(
-            ["klayout", "-zz", "-rd", f"device={device}", "-rd", f"params={params}",
-             "-rd", f"out={path}", "-r", str(ROOT / "layout" / "pcell.py")],
-            env=env, capture_output=True, text=True, timeout=300)
+        # The kit's PCell library writes and deletes one fixed file in the temporary folder, so
+        # two builds at once (signoff's fault builds) race on it. Each run gets a folder of its own.
+        with tempfile.TemporaryDirectory(prefix="pcell-") as scratch:
+            result = subprocess.run(
+                ["klayout", "-zz", "-rd", f"device={device}", "-rd", f"params={params}",
+                 "-rd", f"out={path}", "-r", str(ROOT / "layout" / "pcell.py")],
+                env=dict(env, TMPDIR=scratch), capture_output=True, text=True, timeout=300)
         if result.returncode != 0 or not path.exists():
             sys.exit(f"{block}: klayout failed on {device}\n{result.stdout}{result.stderr}")
         tops = gdstk.read_gds(str(path)).top_level()

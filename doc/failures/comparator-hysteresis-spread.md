@@ -18,3 +18,16 @@ The fix is more load area at a lower gm/ID, so that one sigma of load mismatch i
 The 8 um loads with a 1.12 ratio left too little room under the 25 mV of comparator_hysteresis and took 170 ns at 20 mV overdrive. The final loads are 2/6 um, each drawn as two 1 um fingers. Their sigma stays near 1.5 mV, so the ratio could be cut to 1.03 to bring the trip point earlier on the envelope step (see the note on comparator latency with the drawn wiring).
 
 Note that the drawn comparator reads more hysteresis in the comparator bench, which feeds the inputs through the detector's filter resistors and takes its bias from dunlink_bias, than in the comp bench of the drawn block with ideal inputs and bias. With the final sizes the comp bench reads 5.4 to 6.2 mV over its three corners (run comp-10), and the comparator bench 13.1 mV at tt with its trip points at +4.2 and -8.8 mV. We have not yet found the source of these 7 mV and of the 2.3 mV shift.
+
+## At the detector's common mode
+
+Every attempt above ran the comparator bench with both inputs near 0.8 V. The detector's ref sits near 0.58 V at a 1 V tank (0.579 V in model_ber at tt), which is where the envelope's ripple matters. There the final comparator has less hysteresis:
+
+| Bench | Common mode | Hysteresis at tt | Run |
+|---|---|---|---|
+| comp (alone, ideal 1.2 uA bias) | 0.8 V | 6.0 mV | cmprobe/b |
+| comp (alone, ideal 1.2 uA bias) | 0.58 V | 3.7 mV | cmprobe/a |
+| comparator (30 samples, mean less three sigma) | 0.58 V | 2.99 mV, nominal 6.94 mV | lead-cmp-058 |
+| model_ber (slow DC sweep, no mismatch) | 0.579 V | 1.36 mV | first clean-clone CI of commit 8862017 |
+
+The comparator bench now runs at 0.58 V, and comparator_hysteresis_low is missed there. In the same CI run the model_ber bench's DC sweeps of the 30 mismatch samples read from no hysteresis to about 4 mV, so the bench stopped and the stretch row model_ber_goal was not measured. Both stay in signoff/pending. The gap between the DC sweep and the triangle of the comparator bench (1.4 against 6.9 mV) is larger than the 1.5 mV of ramp lag that the datasheet gives for the first comparator, and we have not found its cause. A larger load ratio or a longer load at the same current density is the next step, inside latency_margin at ss_cold and rx_current at tt.
