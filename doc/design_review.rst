@@ -168,7 +168,7 @@ at tt, ss_cold and ff_hot, in run C of the README for rows R1 to R18 and in run 
        and tank_n halves as mirror images.
      - envelope_step_margin (at least 55 mV at every corner on the extracted detector),
        downlink_decode_mismatch
-     - NOW_R19
+     - met in run H, 55.86 mV at worst (ff_hot); the 10 mismatch samples decode without error
    * - R20
      - The uplink, downlink, rx and system benches reach their operating point only through ngspice's
        transient fallback, so a node may float at t = 0.
@@ -185,20 +185,20 @@ at tt, ss_cold and ff_hot, in run C of the README for rows R1 to R18 and in run 
      - ``make rules`` runs the kit's antenna deck on one thread on every drawn block and fails on a
        violation. signoff/pending keeps the tool row.
      - make rules (layout/antenna.py)
-     - NOW_R21
+     - make rules passes on the four drawn blocks, 31 rules of the kit's deck, no violation
    * - R22
      - The switches' high level, on which Ron and the step rest, was quoted from a bench no longer run.
      - low
      - The uplink bench prints gate_high_v, the lowest closed-gate voltage while code 8 is closed, and
        the datasheet quotes the run.
      - uplink bench
-     - NOW_R22
+     - gate_high_v 1.80 V (tt), 1.35 V (ss_cold), 2.30 V (ff_hot) in run H
    * - R23
      - The README's CI figures came from a run that shared the machine.
      - low
      - CI is measured once at the end, on a clean clone with nothing else running.
      - the README's CI record
-     - NOW_R23
+     - run H, in the README
    * - R24
      - latency_us read 0.44 us at ss_cold and 1 V against the 0.5 us of the decoder's alignment, and
        the drawn detector and comparator add capacitance on the path.
@@ -206,7 +206,7 @@ at tt, ss_cold and ff_hot, in run C of the README for rows R1 to R18 and in run 
      - A project row latency_margin of at most 0.45 us at every corner and amplitude, judged with the
        detector and comparator extracted.
      - latency_margin
-     - NOW_R24
+     - met in run H, 0.429 us at worst (ss_cold, 1 V tank)
    * - R25
      - bias_startup_open patched only the schematic, so once the reference is drawn either LVS fails
        and the run errors or the unchanged layout passes.
@@ -214,7 +214,7 @@ at tt, ss_cold and ff_hot, in run C of the README for rows R1 to R18 and in run 
      - The patch makes the same slip in layout/dunlink_bias.py and cells/dunlink_bias.spice, and its
        fault entry rebuilds the layout.
      - faults check of signoff/dunlink.toml (reference_startup)
-     - NOW_R25
+     - caught at every corner in run H
    * - R26
      - .ci/run named two configurations, so new ones would never run.
      - medium
@@ -228,7 +228,7 @@ at tt, ss_cold and ff_hot, in run C of the README for rows R1 to R18 and in run 
      - The detector's fault draws the divider ground caps with the coupling cap's size (0.35 pF) in
        the layout and the schematic alike, which leaves about 0.57 of the step.
      - faults check of signoff/dunlink_envdet.toml (envdet_step)
-     - NOW_R27
+     - caught at every corner in run H
    * - R28
      - tools/datasheet.py labelled each row's source from fixed lists of bench names.
      - low
@@ -246,6 +246,6 @@ at tt, ss_cold and ff_hot, in run C of the README for rows R1 to R18 and in run 
        samples, so a part could toggle on the envelope's ripple (about 1.5 mV peak to peak at a 1 V
        idle carrier). The 1.08 ratio of 1/4 um loads made the mismatch move it by about 28% a sigma.
      - medium
-     - FIX_R30
+     - The loads were resized to 2/6 um in two fingers at a 1.03 ratio with a 14.4 uA tail, which met the row with the comparator bench at 0.8 V. The bench now runs at the detector's common mode of 0.58 V, where the row is missed.
      - comparator_hysteresis_low (mean less three sigma at least 4 mV over 30 samples)
-     - NOW_R30
+     - missed in run H, 2.99 mV, in signoff/pending

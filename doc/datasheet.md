@@ -2,7 +2,7 @@
 
 dunlink is the uplink load modulator and downlink ASK receiver of an implanted neural recorder, placed beside the power-receiver PMIC on IHP SG13G2. For the uplink, a 4-bit split-half cap_cmim bank detunes the 13.56 MHz secondary tank, so the reader sees a step of at least 5% in its coil current while the link keeps at least 65% efficiency. For the downlink, a source-follower envelope detector and a hysteretic comparator slice the reader's 20% ASK at 250 kb/s into rx_data.
 
-Every block is transistors on the kit's hv devices, and the bank is drawn and extracted. Unless a figure names another source, it comes from run F, `bash .ci/run` on a clean clone of commit 6553501 with an empty HOME. Figures come from signoff runs at three corners (tt at 1.2 V, 3.3 V and 27 C, ss_cold at 1.08 V, 3.0 V and -20 C, ff_hot at 1.32 V, 3.6 V and 85 C), from the Python model, and from sweeps outside CI.
+Every block is transistors on the kit's hv devices, and the bank, the detector, the comparator and the reference are drawn and extracted. The bit drivers are schematics. Unless a figure names another source, it comes from run H, `bash .ci/run` on a clean clone of commit e1fa5f0 with an empty HOME. Figures come from signoff runs at three corners (tt at 1.2 V, 3.3 V and 27 C, ss_cold at 1.08 V, 3.0 V and -20 C, ff_hot at 1.32 V, 3.6 V and 85 C), from the Python model, and from sweeps outside CI.
 
 ## Block diagram
 
@@ -24,10 +24,10 @@ Every block is transistors on the kit's hv devices, and the bank is drawn and ex
 | dunlink_bank | 15 units a half, each a 0.6 pF cap_cmim in series with a grounded hv NMOS, binary weighted 1, 2, 4, 8 |
 | dunlink_lsdrv | one a bit: en AND data AND code on VDDL, a latching level shifter and a two-stage driver on a rail one threshold below VDDH, and a gate edge network |
 | dunlink_envdet | capacitively coupled hv source followers into a 1 pF hold, a 50 kohm and 1.5 pF filter to env, and ref averaged from env through 1.5 Mohm |
-| dunlink_comp | hv PMOS input pair with internal positive feedback, VDDL output stage |
-| dunlink_bias | hv beta multiplier with an rppd resistor, start-up, enable shifter and a local ready timer |
+| dunlink_comp | hv PMOS input pair on a 14.4 uA tail, diode and cross-coupled loads at a 1.03 ratio for hysteresis, VDDL output stage |
+| dunlink_bias | hv beta multiplier with an rppd resistor, start-up with a hold cap, enable shifter and a local ready timer |
 
-The whole receive path draws 12.4 uA at tt.
+The whole receive path draws 32.5 uA at tt, most of it in the comparator's tail and second stage.
 
 ## Pins and supplies
 
@@ -48,66 +48,72 @@ rx_data is not valid while data toggles, because the receiver then slices the ta
 
 | event | time |
 |---|---|
-| en to ready (inside the block) | 2.2 us (ff_hot) to 3.7 us (ss_cold) |
-| en to reference within 2% and the comparator resolving 50 mV | 2.38 us at worst (ss_cold, both supplies high) |
+| en to ready (inside the block) | 1.9 us (ff_hot) to 3.3 us (ss_cold) |
+| en to reference within 2% and the comparator resolving 50 mV | 2.23 us at worst (ss_cold, both supplies high) |
 | idle carrier after en | 10 us |
 | preamble | 14 zeros, 56 us, which settle ref |
 | start bit | one 1, 4 us |
 | word | 16 bits, MSB first, 64 us |
-| decoder latency from the tank envelope's edge | 0.44 us at worst (ss_cold, 1 V), of 0.5 us allowed |
+| decoder latency from the tank envelope's edge | 0.43 us at worst (ss_cold, 1 V), of 0.5 us allowed |
 
 Manchester coding follows IEEE 802.3 (a 1 rises at mid-bit) in both directions at 250 kb/s. On the downlink, the low half-bit carries 0.8 of the full carrier. On the uplink, data carries the coded word and a 1 on data closes the units that code selects, so the reader sees its coil current step with every level of data. The decoder (`benches/manchester.py`) aligns on the start bit from rx_data alone, as the first rising edge after a whole-bit low that ends a run of preamble half-bits. It reads each half-bit at its middle, and a bit is an error unless both halves match it. A start-bit edge more than 0.5 us behind the tank envelope's own edge fails the whole word.
 
 ## Devices and supplies
 
 - **hv devices throughout.** Every transistor is sg13_hv_nmos or sg13_hv_pmos, the VDDL gating and shifter inputs included. At 1.08 V they switch with about 0.3 V of overdrive, and they leak about a hundred times less than lv devices at 85 C, so power-down reads 2.3 nA at 85 C and the top of both supplies.
-- **VDDH above the gate rating.** The kit rates the hv gate at 3.3 V at 27 C, from L = 0.6 um for the NMOS and 0.5 um for the PMOS, while VDDH reaches 3.6 V. The drivers therefore run from a rail one threshold below VDDH, which is also the switch gates' high level (about 2.05 V at ss_cold and 2.8 V at ff_hot, as read in the uplink bench while the drivers were sized; no bench of run F prints it). A closed switch keeps its gate-drain voltage inside the rating while its drain swings below ground. Every bench that switches the bank reads the largest gate-source and gate-drain voltage of every hv device, and the worst is 2.91 V (ff_hot).
+- **VDDH above the gate rating.** The kit rates the hv gate at 3.3 V at 27 C, from L = 0.6 um for the NMOS and 0.5 um for the PMOS, while VDDH reaches 3.6 V. The drivers therefore run from a rail one threshold below VDDH, which is also the level that the switch gates approach on their 1 us tail. The uplink bench prints gate_high_v, the lowest gate voltage of the code-8 switches while the step is read, and gate_end_v at the end of that window: 1.80 and 2.20 V at tt, 1.35 and 1.76 V at ss_cold, and 2.30 and 2.65 V at ff_hot. The gates are still rising through the window, so the step is read at a higher Ron than the rail level would give. A closed switch keeps its gate-drain voltage inside the rating while its drain swings below ground. Every bench that switches the bank reads the largest gate-source and gate-drain voltage of every hv device, and the worst is 2.91 V (ff_hot).
 - **Open switches.** An open drain swings with its tank node through the unit cap, about the charge left when the switch opened. The gate edge network holds each opening switch in the channel for about 1 us, so the drain clamps near ground while the tank recovers. An open drain then peaks at 2.89 V (ss_cold), under the 3.3 V rating, and never falls below -0.22 V (ff_hot), so no drain junction injects into the substrate.
-- **Switch size.** Each switch is 6 um wide in two fingers at L = 0.6 um, sized for 425 ohm at the 2.05 V gate level of ss_cold. The model bench reads 384 ohm closed at tt. Against the 19.4 kohm of the 0.606 pF unit at 13.56 MHz that keeps a closed unit's Q near 50. In the model at k = 0.17, with the unit that the model bench read at tt, the closed switches cost 0.7 points of efficiency at code 8 and 1.2 at code 15 against ideal switches, and none at code 0. The open switch adds 8.5 fF from drain to ground, so an open unit is 8.4 fF across its node, and code 0 hardly loads the tank. A wider switch would lower Ron further but add to the gate line, which the edge network must slow.
+- **Switch size.** Each switch is 6 um wide in two fingers at L = 0.6 um, sized for 425 ohm at 2.05 V of gate, the rail level at ss_cold when the drivers were sized. The model bench reads 384 ohm closed at tt. Against the 19.4 kohm of the 0.606 pF unit at 13.56 MHz that keeps a closed unit's Q near 50. In the model at k = 0.17, with the unit that the model bench read at tt, the closed switches cost 0.7 points of efficiency at code 8 and 1.2 at code 15 against ideal switches, and none at code 0. The open switch adds 8.5 fF from drain to ground, so an open unit is 8.4 fF across its node, and code 0 hardly loads the tank. A wider switch would lower Ron further but add to the gate line, which the edge network must slow.
 - **cap_cmim** is used for the bank units, the detector's coupling dividers, the hold and filter caps, the driver rail decaps and the gate line caps. It has the best matching and the lowest parasitic to substrate of the kit's capacitors, and the bank's step rests on its ratio.
 - **rppd and rhigh.** rppd sets the beta multiplier's current (78 kohm) and forms the detector's filter (50 kohm) and reference averaging (50 kohm and 1.5 Mohm). rhigh gives the detector's gate bias (250 kohm each) and the 2.5 Mohm of each gate edge network, where its 1360 ohm a square keeps the resistors short.
 
 ## Operating figures
 
-Each row gives the worst figure at each corner, its limit, and the least margin over the corners. A row marked (stretch) gates nothing. "transistors, extracted bank" means the bench holds the extracted bank with every other block as a schematic with estimated wire loads; signoff labels such a deck "on the schematic".
+Each row gives the worst figure at each corner, its limit, and the least margin over the corners. A row marked (stretch) gates nothing. "From" names the blocks that the row's bench holds extracted and those it holds as schematics. The top keeps its estimated wire loads between the blocks, and signoff labels a deck with any schematic block "on the schematic".
 
 <!-- rows: generated by make datasheet (tools/datasheet.py); do not edit by hand -->
-Figures of run F, `bash .ci/run` on a clean clone of commit 6553501 with an empty HOME.
+Figures of run H, `bash .ci/run` on a clean clone of commit e1fa5f0 with an empty HOME.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Least margin | From |
 |---|---|---|---|---|---|---|---|
-| uplink_step | ≥ 5 | % | 7.73 | 9.1 | 6.509 | 1.509 | transistors, extracted bank |
-| link_efficiency | ≥ 65 | % | 86.99 | 87.06 | 86.88 | 21.88 | transistors, extracted bank |
-| off_drain_peak | ≤ 3.3 | V | 2.866 | 2.889 | 2.839 | 0.4108 | transistors, extracted bank |
-| downlink_decode | ≤ 0 |  | 0 | 0 | 0 | 0 | transistors, extracted bank |
-| downlink_decode_mismatch | ≤ 0 |  | 0 |  |  | 0 | transistors, extracted bank |
-| envelope_step | ≥ 50 | mV | 56.57 | 58.05 | 53.95 | 3.946 | transistors, extracted bank |
-| comparator_hysteresis | ≤ 25 | mV | 9.866 | 8.833 | 10.97 | 14.03 | transistors, schematic |
-| comparator_trip_mismatch | ≤ 25 | mV | 10.03 |  |  | 14.97 | transistors, schematic |
-| enable_time | ≤ 5 | us | 1.687 | 2.177 | 1.387 | 2.823 | transistors, schematic |
-| enable_time_goal (stretch) | ≤ 2 | us | 1.687 | 2.177 | 1.387 | missed by 0.1766 | transistors, schematic |
-| reference_startup | ≥ 0.98 and ≤ 1.02 |  | 1 | 1 | 1 | 0.02 | transistors, schematic |
-| reference_stability | ≤ 0.9 |  | 0.5557 | 0.5589 | 0.5558 | 0.3411 | transistors, schematic |
-| powerdown_current | ≤ 100 | nA | 1.8 | 1.807 | 2.323 | 97.68 | transistors, extracted bank |
-| rx_current | ≤ 40 | uA | 12.44 |  |  | 27.56 | transistors, extracted bank |
-| main_function_typical | ≤ 0 |  | 0 |  |  | 0 | transistors, extracted bank |
-| main_function | ≤ 0 |  | 0 | 0 | 0 | 0 | transistors, extracted bank |
-| main_step_typical | ≥ 5 | % | 7.879 |  |  | 2.879 | transistors, extracted bank |
-| main_step | ≥ 5 | % | 7.879 | 9.197 | 6.665 | 1.665 | transistors, extracted bank |
-| model_depth | ≤ 1 |  | 0.1738 |  |  | 0.8262 | model against the extracted bank |
-| model_ber_goal (stretch) | ≤ 1e-06 |  | 0 | 0 | 0 | 1.00e-06 | model, from schematic blocks |
-| hv_gate_uplink | ≤ 3.6 | V | 2.709 | 2.631 | 2.906 | 0.6942 | transistors, extracted bank |
-| hv_gate_system | ≤ 3.6 | V | 2.644 | 2.159 | 2.898 | 0.7022 | transistors, extracted bank |
-| open_drain_low_uplink | ≥ -0.3 | V | -0.1997 | -0.193 | -0.222 | 0.07798 | transistors, extracted bank |
-| open_drain_low_system | ≥ -0.3 | V | -0.1406 | -0.1285 | -0.1524 | 0.1476 | transistors, extracted bank |
-| supply_gates_low | ≤ 0.3 | V | 0.09225 |  |  | 0.2077 | transistors, extracted bank |
-| supply_bias_off | ≤ 1 | uA | 0.0213 |  |  | 0.9787 | transistors, extracted bank |
-| enable_time_margin | ≤ 4.5 | us | 1.687 | 2.177 | 1.387 | 2.323 | transistors, schematic |
-| enable_time_mismatch | ≤ 4.5 | us | 1.873 |  |  | 2.627 | transistors, schematic |
-| enable_time_fast_hot_low | ≤ 5 | us |  |  | 1.29 | 3.71 | transistors, schematic |
-| enable_time_slow_hot_low | ≤ 5 | us |  | 1.779 |  | 3.221 | transistors, schematic |
-| enable_time_slow_cold_high | ≤ 5 | us |  | 2.377 |  | 2.623 | transistors, schematic |
-| bank_step | ≥ 5 | % | 7.725 | 9.003 | 6.543 | 1.543 | extracted bank alone, with its drivers |
+| uplink_step | ≥ 5 | % | 7.72 | 9.091 | 6.499 | 1.499 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| link_efficiency | ≥ 65 | % | 86.98 | 87.04 | 86.86 | 21.86 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| off_drain_peak | ≤ 3.3 | V | 2.866 | 2.889 | 2.839 | 0.4107 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| downlink_decode | ≤ 0 |  | 0 | 0 | 0 | 0 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| downlink_decode_mismatch | ≤ 0 |  | 0 |  |  | 0 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| envelope_step | ≥ 50 | mV | 58.2 | 59.46 | 55.86 | 5.86 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| comparator_hysteresis | ≤ 25 | mV | 6.94 | 10.67 | 1.194 | 14.33 | transistors; extracted bias, comp |
+| comparator_trip_mismatch | ≤ 25 | mV | 7.107 |  |  | 17.89 | transistors; extracted bias, comp |
+| enable_time | ≤ 5 | us | 1.498 | 1.901 | 1.232 | 3.099 | transistors; extracted bias, comp, envdet |
+| enable_time_goal (stretch) | ≤ 2 | us | 1.498 | 1.901 | 1.232 | 0.09866 | transistors; extracted bias, comp, envdet |
+| reference_startup | ≥ 0.98 and ≤ 1.02 |  | 1 | 1 | 1 | 0.02 | transistors; extracted bias, comp, envdet |
+| reference_stability | ≤ 0.9 |  | 0.5557 | 0.5589 | 0.5557 | 0.3411 | transistors; extracted bias, comp, envdet |
+| powerdown_current | ≤ 100 | nA | 1.791 | 1.82 | 2.172 | 97.83 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| rx_current | ≤ 40 | uA | 32.48 |  |  | 7.522 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| main_function_typical | ≤ 0 |  | 0 |  |  | 0 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| main_function | ≤ 0 |  | 0 | 0 | 0 | 0 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| main_step_typical | ≥ 5 | % | 7.875 |  |  | 2.875 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| main_step | ≥ 5 | % | 7.875 | 9.192 | 6.659 | 1.659 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| model_depth | ≤ 1 |  | 0.1738 |  |  | 0.8262 | model; extracted bank; schematic lsdrv |
+| model_ber_goal (stretch) | ≤ 1e-06 |  |  |  |  | not measured | model; extracted bias, comp, envdet |
+| hv_gate_uplink | ≤ 3.6 | V | 2.709 | 2.631 | 2.906 | 0.6942 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| hv_gate_system | ≤ 3.6 | V | 2.642 | 2.159 | 2.898 | 0.7022 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| open_drain_low_uplink | ≥ -0.3 | V | -0.2002 | -0.193 | -0.2224 | 0.07761 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| open_drain_low_system | ≥ -0.3 | V | -0.1407 | -0.1286 | -0.1523 | 0.1477 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| supply_gates_low | ≤ 0.3 | V | 0.09185 |  |  | 0.2082 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| supply_bias_off | ≤ 1 | uA | 0.02125 |  |  | 0.9787 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| envelope_step_margin | ≥ 55 | mV | 58.2 | 59.46 | 55.86 | 0.8603 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| latency_margin | ≤ 0.45 | us | 0.3237 | 0.429 | 0.2602 | 0.02098 | transistors; extracted bank, bias, comp, envdet; schematic lsdrv |
+| comparator_hysteresis_low | ≥ 4 | mV |  |  |  | not measured | transistors; extracted bias, comp |
+| enable_time_margin | ≤ 4.5 | us | 1.498 | 1.901 | 1.232 | 2.599 | transistors; extracted bias, comp, envdet |
+| enable_time_mismatch | ≤ 4.5 | us | 1.682 |  |  | 2.818 | transistors; extracted bias, comp, envdet |
+| enable_time_fast_hot_low | ≤ 5 | us |  |  | 1.28 | 3.72 | transistors; extracted bias, comp, envdet |
+| enable_time_slow_hot_low | ≤ 5 | us |  | 1.556 |  | 3.444 | transistors; extracted bias, comp, envdet |
+| enable_time_slow_cold_high | ≤ 5 | us |  | 2.226 |  | 2.774 | transistors; extracted bias, comp, envdet |
+| bank_step | ≥ 5 | % | 7.725 | 9.003 | 6.543 | 1.543 | transistors; extracted bank; schematic lsdrv |
+| bias_settle | ≤ 5 | us | 0.6722 | 0.77 | 0.5727 | 4.23 | transistors; extracted bias |
+| comp_hysteresis | ≤ 25 | mV | 6.024 | 6.202 | 5.352 | 18.8 | transistors; extracted comp |
+| envdet_step | ≥ 50 | mV | 59.79 | 60.86 | 57.89 | 7.888 | transistors; extracted envdet |
 <!-- end of generated rows -->
 
 ## Curves
@@ -132,6 +138,18 @@ The model's bit-error estimate against k, with the reader's drive set for a 1 V 
 
 The drawn bank, 290.3 x 175.6 um, with its ring of dummy units.
 
+![the drawn detector](envdet_layout.png)
+
+The drawn detector, 100.2 x 160.1 um, with the tank_n half reflected from the tank_p half and the cap array above.
+
+![the drawn comparator](comp_layout.png)
+
+The drawn comparator, 80.5 x 64.9 um, with its common-centroid load and input rows and the ibias cap over the PMOS row.
+
+![the drawn reference](bias_layout.png)
+
+The drawn reference, 78.6 x 23.4 um, with the 1:4 pair in one common-centroid row.
+
 ## The model
 
 `model/dunlink_model.py` solves the link at 13.56 MHz as phasors. The primary is the 50 ohm source, the 4.165 ohm coil loss (Q = 90), the 4.4 uH coil and the 31.31 pF tuning cap, and the secondary reflects into it as (omega M)^2 over its own impedance. The secondary is the coil with its loss in series with the tank, which is C2, the 2178 ohm load, the rest of the top, and the bank. The bank is one branch a half per unit: the unit cap with its series resistance in series with the switch, which is Ron when closed and its off capacitance and loss when open, and a fixed part per half that holds the wiring and dummies. Depth is the primary current at a code over that at code 0, and efficiency is the load power over the power delivered to the primary, so coil, switch and capacitor loss all count.
@@ -148,11 +166,12 @@ The model_ber bench refers the detector's and the comparator's .noise spectra to
 | ss_cold | 55.1 mV | 142 uV | 1.65 mV | 6.90 mV | 18.1 mV | -3539 |
 | ff_hot | 50.2 mV | 173 uV | 1.72 mV | 9.38 mV | 14.2 mV | -1459 |
 
-The rate underflows to 0 in floating point, so the bench prints it in decades as well. A margin of about 80 sigma means that the slicer's errors come from the offset and hysteresis budget and from interference, never from thermal noise. The hysteresis here comes from a slow DC sweep and reads about 1.5 mV below the comparator bench's triangle, which includes the ramp's lag.
+In run H the model_ber bench gave the rate at tt and ss_cold and stopped at ff_hot, where one mismatch sample of the resized comparator shows no static hysteresis at the detector's common mode (see signoff/pending). The rate underflows to 0 in floating point, so the bench prints it in decades as well. A margin of about 80 sigma means that the slicer's errors come from the offset and hysteresis budget and from interference, never from thermal noise. The hysteresis here comes from a slow DC sweep and reads about 1.5 mV below the comparator bench's triangle, which includes the ramp's lag.
 
 ## What is not covered
 
 - No ESD structures are in the block. The tank pins are meant to sit behind the PMIC's own protection.
 - No periodic noise analysis, so the detector's noise while it conducts in the carrier's peaks is estimated from its quiescent operating point.
 - The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI, and every block met its limits there (`doc/crossings.md`).
-- The enable time within 2 us is a stretch row, missed by 0.18 us at ss_cold.
+- The comparator's hysteresis less three sigma over mismatch is 2.99 mV at the detector's 0.58 V common mode, against the project's 4 mV (comparator_hysteresis_low, in signoff/pending).
+- The crossings were run before the receive path was drawn.
