@@ -12,7 +12,7 @@ ven en_s 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
 ren en_s en 1k
 
 * DEVICE UNDER TEST
-xbias en ibdet ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
+xbias en ibdet ibboost ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
 cwire_ready ready 0 10f
 cwire_enh enh 0 10f
 cwire_enhb enhb 0 10f
@@ -20,17 +20,20 @@ cwire_enhb enhb 0 10f
 * FIXED LOADS
 * Held at the gate voltages of the detector's and comparator's mirror inputs at tt.
 vsdet ibdet det_level 0
+vsboost ibboost det_level 0
 vdet det_level 0 0.96
 vscomp comp_level ibcomp 0
 vcomp vddh comp_level 0.94
 
 .control
-save i(vsdet) i(vscomp)
+save i(vsdet) i(vsboost) i(vscomp)
 tran 10n 20u 0 20n
 let idet_final = 0
 let icomp_final = 0
+let iboost_final = 0
 meas tran idet_final avg i(vsdet) from=16u to=20u
 meas tran icomp_final avg i(vscomp) from=16u to=20u
+meas tran iboost_final avg i(vsboost) from=16u to=20u
 
 * SETTLING
 let error_det = abs(i(vsdet) / idet_final - 1)
@@ -50,6 +53,8 @@ let icomp_ua = icomp_final * 1e6
 echo "settle_us = $&settle_us"
 echo "ibdet_ua = $&idet_ua"
 echo "ibcomp_ua = $&icomp_ua"
+let iboost_ua = iboost_final * 1e6
+echo "ibboost_ua = $&iboost_ua"
 .endc
 
 .end

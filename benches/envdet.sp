@@ -27,7 +27,10 @@ vsuph vddh 0 {vddh}
 vsupl vddl 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten + 5n} {vdd})
 vdelay delay 0 pwl(0 0 {tready} 0 {tready + 5n} {vdd})
-ibias vddh ibias pwl(0 0 {ten} 0 {ten + 50n} 4u)
+ibias vddh ibias pwl(0 0 {ten} 0 {ten + 50n} 1u)
+* The boost copies run out of headroom once the detector opens its switch, as the bias block's
+* mirror does; an ideal source would drive the open node far above VDDH.
+bboost vddh ibboost i = 3u * min(1, max(0, (time - ten) / 50n)) * tanh(max(v(vddh, ibboost), 0) / 0.1)
 benh enh_s 0 v = v(en) / v(vddl) * {vddh}
 renh enh_s enh 1k
 benhb enhb_s 0 v = (1 - v(en) / v(vddl)) * {vddh}
@@ -36,7 +39,7 @@ bready ready_s 0 v = v(delay) / v(vddl) * {vddh}
 rready ready_s ready 1k
 
 * DETECTOR, WITH THE TOP'S WIRE LOADS ON ITS OUTPUTS
-xdut tank_p tank_n env ref ibias ready enh enhb vddh 0 dunlink_envdet
+xdut tank_p tank_n env ref ibias ibboost ready enh enhb vddh 0 dunlink_envdet
 cwire_env env 0 10f
 cwire_ref ref 0 10f
 

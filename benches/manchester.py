@@ -17,6 +17,8 @@ EDGE_TIME = 50e-9
 CARRIER_HZ = 13.56e6
 ENV_SETTLE = 0.1e-6          # env is read this long before the end of its half-bit
 UPLINK_WINDOW_CYCLES = 13    # whole carrier cycles at the end of each half-bit
+REF_TAU = 15e-6              # ref's 1.5 Mohm and 10 pF
+KICK_WINDOW = 0.15e-6        # ref is read this long either side of each rx edge
 
 
 class FrameError(Exception):
@@ -196,6 +198,16 @@ def tank_edge(times, tank, nominal):
     raise FrameError("the tank envelope does not cross the middle of the start-bit step")
 
 
+def ref_kick(times, env, ref, t):
+    """ref's step across an rx edge, less what the 1.5 Mohm carries from env over the window."""
+    start, end = t - KICK_WINDOW, t + KICK_WINDOW
+    count = 60
+    step = (end - start) / count
+    drift = sum(value_at(times, env, start + (k + 0.5) * step)
+                - value_at(times, ref, start + (k + 0.5) * step) for k in range(count)) * step / REF_TAU
+    return value_at(times, ref, end) - value_at(times, ref, start) - drift
+
+
 def decode_downlink(data, t_frame, vdd, word=WORD):
     times, rx = data["time"], data["rx"]
     expected = word_bits(word)
@@ -217,6 +229,13 @@ def decode_downlink(data, t_frame, vdd, word=WORD):
                 if (first, second) != ((False, True) if bit else (True, False)):
                     errors += 1
             result["downlink_errors"] = errors
+        # The kick of each decision into ref is printed apart from the static hysteresis, because
+        # it decays with ref's 15 us and stands only while the envelope moves.
+        frame_end = start + (len(expected) + 1) * BIT_TIME
+        kicks = [ref_kick(times, data["env"], data["ref"], t) for t, _ in edges(times, rx, vdd / 2)
+                 if start - BIT_TIME <= t <= frame_end and t + KICK_WINDOW <= times[-1]]
+        if kicks:
+            result["ref_kick_mv"] = max(kicks, key=abs) * 1e3
     margins, steps = [], []
     for k, bit in enumerate(expected):
         middle = nominal + (k + 1) * BIT_TIME

@@ -9,11 +9,12 @@ ren vddl en 1k
 
 * DEVICE UNDER TEST
 * The inductor closes the loop for the operating point and opens it at the test frequencies.
-xbias en ibdet ibcomp ready enh enhb lpo lpi vddl vddh 0 dunlink_bias
+xbias en ibdet ibboost ibcomp ready enh enhb lpo lpi vddl vddh 0 dunlink_bias
 lbreak lpo lpi 1e9
 cinject drive lpi 1
 vdrive drive 0 dc 0 ac 1
 cwire_ibdet ibdet 0 10f
+cwire_ibboost ibboost 0 10f
 cwire_ibcomp ibcomp 0 10f
 cwire_ready ready 0 10f
 
@@ -22,7 +23,7 @@ cwire_ready ready 0 10f
 rload_p tank_p 0 1089
 rload_n tank_n 0 1089
 vsdet ibdet ibias_det 0
-xenvdet tank_p tank_n env ref ibias_det ready enh enhb vddh 0 dunlink_envdet
+xenvdet tank_p tank_n env ref ibias_det ibboost ready enh enhb vddh 0 dunlink_envdet
 vscomp ibias_comp ibcomp 0
 xcomp env ref rx_data ibias_comp en enhb vddl vddh 0 dunlink_comp
 cwire_env env 0 10f

@@ -1,5 +1,4 @@
 dunlink rx: receive-path current with a 2 V carrier at code 0
-.include $ROOT/cells/dunlink.spice
 .include $ROOT/benches/link.inc
 
 .param tank_amplitude = 2
@@ -16,8 +15,15 @@ dunlink rx: receive-path current with a 2 V carrier at code 0
 vreader drive 0 sin(0 {vsource} 13.56meg)
 
 * SUPPLIES
-vsupl vddl 0 {vdd}
-vsuph vddh 0 {vddh}
+* One pair of sources a block, so that each block's current is read apart. The blocks are wired
+* as in the top cell, wire loads included, and a unit test holds the two alike.
+vbias_h vddh_bias 0 {vddh}
+vbias_l vddl_bias 0 {vdd}
+venvdet_h vddh_envdet 0 {vddh}
+vcomp_h vddh_comp 0 {vddh}
+vcomp_l vddl_comp 0 {vdd}
+vlsdrv_h vddh_lsdrv 0 {vddh}
+vlsdrv_l vddl_lsdrv 0 {vdd}
 
 * PINS
 ven en_s 0 pwl(0 0 {ten} 0 {ten + 5n} {vdd})
@@ -27,8 +33,30 @@ rcode1 code1 0 1k
 rcode2 code2 0 1k
 rcode3 code3 0 1k
 rdata data 0 1k
-xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
-crx rx 0 50f
+crx rx_data 0 50f
+
+* RECEIVE PATH
+xbias en ibdet ibboost ibcomp ready enh enhb loop loop vddl_bias vddh_bias 0 dunlink_bias
+xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb vddh_envdet 0 dunlink_envdet
+xcomp env ref rx_data ibcomp en enhb vddl_comp vddh_comp 0 dunlink_comp
+
+* UPLINK
+xdrv0 en data code0 g0 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv units=1
+xdrv1 en data code1 g1 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv units=2
+xdrv2 en data code2 g2 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv units=4
+xdrv3 en data code3 g3 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv units=8
+xbank tank_p tank_n g0 g1 g2 g3 0 dunlink_bank
+
+* WIRE LOADS
+cwire_tank_p tank_p 0 100f
+cwire_tank_n tank_n 0 100f
+cwire_env env 0 10f
+cwire_ref ref 0 10f
+cwire_ibdet ibdet 0 10f
+cwire_ibboost ibboost 0 10f
+cwire_ibcomp ibcomp 0 10f
+cwire_ready ready 0 10f
+cwire_rx rx_data 0 10f
 
 .tran 2.5n {tstop} 0 2.5n
 
@@ -36,18 +64,40 @@ crx rx 0 50f
 .csparam tstop = {tstop}
 
 .control
-save i(vsupl) i(vsuph) v(tank_p) v(tank_n)
+save i(vbias_h) i(vbias_l) i(venvdet_h) i(vcomp_h) i(vcomp_l) i(vlsdrv_h) i(vlsdrv_l) v(tank_p) v(tank_n)
 run
-meas tran iddl_avg avg i(vsupl) from=$&tstart to=$&tstop
-meas tran iddh_avg avg i(vsuph) from=$&tstart to=$&tstop
+
+* BLOCK CURRENTS
+let iddl = -(i(vbias_l) + i(vcomp_l) + i(vlsdrv_l))
+let iddh = -(i(vbias_h) + i(venvdet_h) + i(vcomp_h) + i(vlsdrv_h))
+let ibias = -(i(vbias_h) + i(vbias_l))
+let ienvdet = -i(venvdet_h)
+let icomp = -(i(vcomp_h) + i(vcomp_l))
+let ilsdrv = -(i(vlsdrv_h) + i(vlsdrv_l))
+meas tran iddl_avg avg iddl from=$&tstart to=$&tstop
+meas tran iddh_avg avg iddh from=$&tstart to=$&tstop
+meas tran bias_avg avg ibias from=$&tstart to=$&tstop
+meas tran envdet_avg avg ienvdet from=$&tstart to=$&tstop
+meas tran comp_avg avg icomp from=$&tstart to=$&tstop
+meas tran lsdrv_avg avg ilsdrv from=$&tstart to=$&tstop
 let tankd = v(tank_p) - v(tank_n)
 meas tran tank_max max tankd from=$&tstart to=$&tstop
-let iddl_ua = -iddl_avg * 1e6
-let iddh_ua = -iddh_avg * 1e6
+
+* FIGURES
+let iddl_ua = iddl_avg * 1e6
+let iddh_ua = iddh_avg * 1e6
 let idd_ua = iddl_ua + iddh_ua
+let bias_ua = bias_avg * 1e6
+let envdet_ua = envdet_avg * 1e6
+let comp_ua = comp_avg * 1e6
+let lsdrv_ua = lsdrv_avg * 1e6
 echo "tank_measured_vpk = $&tank_max"
 echo "iddl_ua = $&iddl_ua"
 echo "iddh_ua = $&iddh_ua"
 echo "idd_ua = $&idd_ua"
+echo "bias_ua = $&bias_ua"
+echo "envdet_ua = $&envdet_ua"
+echo "comp_ua = $&comp_ua"
+echo "lsdrv_ua = $&lsdrv_ua"
 .endc
 .end

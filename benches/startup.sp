@@ -31,10 +31,10 @@ vsuph vddh 0 {vddh}
 * RECEIVE PATH
 ven en_s 0 pwl(0 0 {ten} 0 {ten + 5n} {vdd})
 ren en_s en 1k
-xbias en ibdet_s ibcomp_s ready enh enhb loop loop vddl vddh 0 dunlink_bias
+xbias en ibdet_s ibboost ibcomp_s ready enh enhb loop loop vddl vddh 0 dunlink_bias
 vsense_det ibdet_s ibdet 0
 vsense_comp ibcomp ibcomp_s 0
-xenvdet tank_p tank_n env ref ibdet ready enh enhb vddh 0 dunlink_envdet
+xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb vddh 0 dunlink_envdet
 xcomp env ref rx ibcomp en enhb vddl vddh 0 dunlink_comp
 crx rx 0 50f
 

@@ -1,8 +1,8 @@
 .subckt dunlink tank_p tank_n vddl vddh vss en code0 code1 code2 code3 data rx_data
 
 * RECEIVE PATH
-xbias en ibdet ibcomp ready enh enhb loop loop vddl vddh vss dunlink_bias
-xenvdet tank_p tank_n env ref ibdet ready enh enhb vddh vss dunlink_envdet
+xbias en ibdet ibboost ibcomp ready enh enhb loop loop vddl vddh vss dunlink_bias
+xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb vddh vss dunlink_envdet
 xcomp env ref rx_data ibcomp en enhb vddl vddh vss dunlink_comp
 
 * UPLINK
@@ -20,6 +20,7 @@ cwire_tank_n tank_n vss 100f
 cwire_env env vss 10f
 cwire_ref ref vss 10f
 cwire_ibdet ibdet vss 10f
+cwire_ibboost ibboost vss 10f
 cwire_ibcomp ibcomp vss 10f
 cwire_ready ready vss 10f
 cwire_rx rx_data vss 10f

@@ -1,4 +1,4 @@
-.subckt dunlink_bias en ibdet ibcomp ready enh enhb lpo lpi vddl vddh vss
+.subckt dunlink_bias en ibdet ibboost ibcomp ready enh enhb lpo lpi vddl vddh vss
 
 * ENABLE SHIFTER
 xinv_en_p enb en vddl vddl sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -34,10 +34,12 @@ xp1 pbias pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u
 xp2 lpo pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * OUTPUT MIRRORS
-xpdet1 ibdet pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four branch copies for the detector's gate bias
-xpdet2 ibdet pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpdet3 ibdet pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpdet4 ibdet pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* One branch copy holds the detector's gate bias, and three more charge it during the
+* pre-charge, when the detector switches them onto the same diodes.
+xpdet1 ibdet pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one branch copy, 1 uA
+xpdet2 ibboost pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpdet3 ibboost pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpdet4 ibboost pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * The comparator's copy is drawn in two halves on either side of xm1.
 xncomp_a ibcomp lpo vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2/2 um in all
 xncomp_b ibcomp lpo vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,12 +1,16 @@
-.subckt dunlink_envdet tank_p tank_n env ref ibias ready enh enhb vddh vss
+.subckt dunlink_envdet tank_p tank_n env ref ibias ibboost ready enh enhb vddh vss
 
 * GATE BIAS
-* Four units take the 4 uA from the bias block, so that the gate bias charges the divider caps in
-* about 0.3 us. The hold sink is one unit and the boost sinks three more.
+* During the pre-charge four units take 4 uA from the bias block, so that the gate bias charges the
+* divider caps in about 0.3 us. Afterwards three of them are cut off together with their mirror
+* copies (ibboost), and one unit at 1 uA holds the same gate bias voltage. The hold sink is one
+* unit and the boost sinks three more.
 xmbias1 ibias ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 0.67 uA/um, VGS 0.96 V, tt
-xmbias2 ibias ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmbias3 ibias ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmbias4 ibias ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmbias2 biasdiode ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmbias3 biasdiode ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmbias4 biasdiode ibias vss vss sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmbias_on ibias early biasdiode vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 10 mV at 3 uA, inside the diodes' saturation margin
+xmboost_in ibboost early ibias vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INPUT DIVIDERS
 * The ground caps are a third of the planned 0.15 pF, because a follower gain near 0.7 left the

@@ -71,16 +71,17 @@ PMOS_ROW = [
     ("xrdy1_p", "p1_10", "rampb", "ramp", "vddh"),
     ("xrdy2_p", "p1_05", "ready", "rampb", "vddh"),
 ]
-# The branch copies of the detector lie on both sides of the xp1 and xp2 pair.
+# The branch copies of the detector lie on both sides of the xp1 and xp2 pair, the one that stays
+# on beside xp1.
 PMOS_ARRAY = [
     (None, "p4_2"),
     ("xpkick", "p1_2", "kick", "pbias", "vddh"),
+    ("xpdet2", "p4_2", "ibboost", "pbias", "vddh"),
     ("xpdet1", "p4_2", "ibdet", "pbias", "vddh"),
-    ("xpdet2", "p4_2", "ibdet", "pbias", "vddh"),
     ("xp1", "p4_2", "pbias", "pbias", "vddh"),
     ("xp2", "p4_2", "lpo", "pbias", "vddh"),
-    ("xpdet3", "p4_2", "ibdet", "pbias", "vddh"),
-    ("xpdet4", "p4_2", "ibdet", "pbias", "vddh"),
+    ("xpdet3", "p4_2", "ibboost", "pbias", "vddh"),
+    ("xpdet4", "p4_2", "ibboost", "pbias", "vddh"),
     ("xpramp", "p1_2", "ramp", "pbias", "vddh"),
     (None, "p4_2"),
 ]
@@ -411,7 +412,7 @@ def main():
     for net in ("en", "enh", "enhb", "lpo"):
         x = SPINES[net][0]
         label(top, METAL3, net, x, tracks["m"][net] if net in tracks["m"] else tracks["p"][net])
-    for net in ("ibdet", "ibcomp", "ready"):
+    for net in ("ibdet", "ibboost", "ibcomp", "ready"):
         pin = next(p for p in block.pins["m"] if p.net == net)
         label(top, METAL2, net, pin.x, tracks["m"][net])
     pin = next(p for p in block.pins["n"] if p.net == "lpi")

@@ -52,9 +52,9 @@ HEAD = 0.51             # gate contact centre below the active
 FIRST_BELOW = 1.1       # first gate track below the active
 FIRST_ABOVE = 0.6       # first source-drain track above the widest active
 
-SPINES = ["vss", "ibias", "boostsink", "hold", "drain", "boostdrain", "early", "earlyb",
+SPINES = ["vss", "ibias", "ibboost", "biasdiode", "boostsink", "hold", "drain", "boostdrain", "early", "earlyb",
           "timer", "readyb", "average", "ref", "env", "enhb", "enh", "ready"]
-SPINE_X = {net: -3.75 + PITCH * k for k, net in enumerate(SPINES)}
+SPINE_X = {net: PITCH * (k - (len(SPINES) - 1) / 2) for k, net in enumerate(SPINES)}
 
 # ARRAY
 UNIT = 18.26
@@ -237,17 +237,18 @@ def main():
     Row.spine_points = {}
 
     # BIAS ROWS
-    # Four diode units and five outputs at 1.5/10 um, dummies at each end
-    b2_left = [("dummy", "n15l"), ("n15l", "bias3", "ibias", "ibias", "vss"),
+    # Four diode units and five outputs at 1.5/10 um, dummies at each end. Units 2 to 4 have their
+    # drains on biasdiode, which the detector opens after the pre-charge.
+    b2_left = [("dummy", "n15l"), ("n15l", "bias3", "biasdiode", "ibias", "vss"),
                ("n15l", "boostsink2", "boostsink", "ibias", "vss")]
     b2_right = [("n15l", "boostsink3", "vss", "ibias", "boostsink"),
-                ("n15l", "bias4", "vss", "ibias", "ibias"), ("dummy", "n15l")]
+                ("n15l", "bias4", "vss", "ibias", "biasdiode"), ("dummy", "n15l")]
     b1_left = [("dummy", "n15l"), ("n15l", "bias1", "ibias", "ibias", "vss"),
                ("n15l", "sink", "hold", "ibias", "vss")]
     b1_right = [("n15l", "boostsink1", "vss", "ibias", "boostsink"),
-                ("n15l", "bias2", "vss", "ibias", "ibias"), ("dummy", "n15l")]
+                ("n15l", "bias2", "vss", "ibias", "biasdiode"), ("dummy", "n15l")]
     bias_below = ["ibias"]
-    bias_above = ["ibias", "hold", "boostsink"]
+    bias_above = ["ibias", "biasdiode", "hold", "boostsink"]
 
     y = 0.0
     rows = []
@@ -271,9 +272,11 @@ def main():
                 ("n1", "average_n", "hold", "readyb", "average"),
                 ("n05", "rdy_n", "readyb", "ready", "vss"),
                 ("n05", "early2_n", "early", "earlyb", "vss"),
-                ("n05l", "early1_n", "earlyb", "timer", "vss")]
+                ("n05l", "early1_n", "earlyb", "timer", "vss"),
+                ("n1", "bias_on", "biasdiode", "early", "ibias"),
+                ("n1", "boost_in", "ibias", "early", "ibboost")]
     n1_below = ["enhb", "early", "readyb", "ready", "earlyb", "timer", "ibias"]
-    n1_above = ["timer", "ibias", "drain", "hold", "boostdrain", "boostsink", "ref", "average",
+    n1_above = ["timer", "ibias", "ibboost", "biasdiode", "drain", "hold", "boostdrain", "boostsink", "ref", "average",
                 "readyb", "early", "earlyb"]
     y0 = y + FIRST_BELOW + PITCH * (len(n1_below) - 1) + 0.5
     n1 = Row(top, cells, y0, n1_left, n1_right, "vss")
@@ -491,7 +494,7 @@ def main():
     # SPINES AND PORTS
     for net, points in Row.spine_points.items():
         vline(top, METAL3, SPINE_X[net], min(points), max(max(points), min(points) + 1.0))
-    for net in ("vss", "ibias", "enh", "enhb", "ready"):
+    for net in ("vss", "ibias", "ibboost", "enh", "enhb", "ready"):
         label(top, METAL3, net, SPINE_X[net], min(Row.spine_points[net]))
 
     write(top, BLOCK)

@@ -29,7 +29,7 @@ def test_detector_copies_flank_the_pmos_pair():
     row = names(bias.PMOS_ARRAY)
     left, right = row.index("xp1"), row.index("xp2")
     assert right == left + 1
-    assert row[left - 2:left] == ["xpdet1", "xpdet2"]
+    assert row[left - 2:left] == ["xpdet2", "xpdet1"]
     assert row[right + 1:right + 3] == ["xpdet3", "xpdet4"]
 
 
