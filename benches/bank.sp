@@ -37,10 +37,14 @@ ven en 0 {vdd}
 vdata data 0 {vdd}
 vcode3 code3_s 0 pwl(0 0 {tcode8} 0 {tcode8 + tedge} {vdd})
 rcode3 code3_s code3 1k
-xdrv0 en data 0 g0 vddl vddh 0 dunlink_lsdrv units=1
-xdrv1 en data 0 g1 vddl vddh 0 dunlink_lsdrv units=2
-xdrv2 en data 0 g2 vddl vddh 0 dunlink_lsdrv units=4
-xdrv3 en data code3 g3 vddl vddh 0 dunlink_lsdrv units=8
+xdrv0 en data 0 g0 rail0 vddl vddh 0 dunlink_lsdrv
+xdrv1 en data 0 g1 rail1 vddl vddh 0 dunlink_lsdrv
+xdrv2 en data 0 g2 rail2 vddl vddh 0 dunlink_lsdrv
+xdrv3 en data code3 g3 rail3 vddl vddh 0 dunlink_lsdrv
+xline0 g0 0 cap_cmim w=16.3u l=16.3u
+xline1 g1 0 cap_cmim w=15.3u l=15.3u
+xline2 g2 0 cap_cmim w=13.2u l=13.2u
+xline3 g3 0 cap_cmim w=6.8u l=6.8u
 xdut tank_p tank_n g0 g1 g2 g3 0 dunlink_bank
 
 * Gear adds numerical loss to the two Q = 90 resonators and reads the step high. The trapezoidal

@@ -14,6 +14,7 @@ from model.ngspice import SimulationError, run, workdir  # noqa: E402
 PERIOD = 1 / model.FREQUENCY
 CODES = range(2 ** len(model.UNIT_WEIGHTS))
 PROBE_UNIT = "d3_0"             # a bit-3 unit in the middle of the array
+LINE_CAP = {1: "16.3u", 2: "15.3u", 4: "13.2u", 8: "6.8u"}   # side of each bit's line cap, as in the top
 
 
 def corner_value(name, default=None):
@@ -41,7 +42,8 @@ def ac_deck(vdd):
     for bit, weight in enumerate(model.UNIT_WEIGHTS):
         lines += [f"vcode{bit} code{bit}_s 0 dc 0",
                   f"rcode{bit} code{bit}_s code{bit} 1k",
-                  f"xdrv{bit} en data code{bit} g{bit} vddl vddh 0 dunlink_lsdrv units={weight}"]
+                  f"xdrv{bit} en data code{bit} g{bit} rail{bit} vddl vddh 0 dunlink_lsdrv",
+                  f"xline{bit} g{bit} 0 cap_cmim w={LINE_CAP[weight]} l={LINE_CAP[weight]}"]
     lines += [
         "xdut tank_p tank_n g0 g1 g2 g3 0 dunlink_bank",
         "vtank_p tank_p 0 dc 0 ac 0.5 0",
@@ -135,7 +137,8 @@ def tran_deck(k, tank_vpk, source_vpk, hold0, hold, periods):
                 points += [f"{start:.6g} {level(before)}", f"{start + edge:.6g} {level(after)}"]
         lines += [f"vcode{bit} code{bit}_s 0 pwl({' '.join(points)})",
                   f"rcode{bit} code{bit}_s code{bit} 1k",
-                  f"xdrv{bit} en data code{bit} g{bit} vddl vddh 0 dunlink_lsdrv units={weight}"]
+                  f"xdrv{bit} en data code{bit} g{bit} rail{bit} vddl vddh 0 dunlink_lsdrv",
+                  f"xline{bit} g{bit} 0 cap_cmim w={LINE_CAP[weight]} l={LINE_CAP[weight]}"]
     lines += [
         "xdut tank_p tank_n g0 g1 g2 g3 0 dunlink_bank",
         "",

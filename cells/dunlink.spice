@@ -6,10 +6,16 @@ xenvdet tank_p tank_n env ref ibdet ready enh enhb vddh vss dunlink_envdet
 xcomp env ref rx_data ibcomp en enhb vddl vddh vss dunlink_comp
 
 * UPLINK
-xdrv0 en data code0 g0 vddl vddh vss dunlink_lsdrv units=1
-xdrv1 en data code1 g1 vddl vddh vss dunlink_lsdrv units=2
-xdrv2 en data code2 g2 vddl vddh vss dunlink_lsdrv units=4
-xdrv3 en data code3 g3 vddl vddh vss dunlink_lsdrv units=8
+* Each gate line carries a cap_cmim beside its driver that brings it to about 0.45 pF with the
+* bit's switches. The driver rails are brought out for benches only and left open here.
+xdrv0 en data code0 g0 rail0 vddl vddh vss dunlink_lsdrv
+xdrv1 en data code1 g1 rail1 vddl vddh vss dunlink_lsdrv
+xdrv2 en data code2 g2 rail2 vddl vddh vss dunlink_lsdrv
+xdrv3 en data code3 g3 rail3 vddl vddh vss dunlink_lsdrv
+xline0 g0 vss cap_cmim w=16.3u l=16.3u
+xline1 g1 vss cap_cmim w=15.3u l=15.3u
+xline2 g2 vss cap_cmim w=13.2u l=13.2u
+xline3 g3 vss cap_cmim w=6.8u l=6.8u
 xbank tank_p tank_n g0 g1 g2 g3 vss dunlink_bank
 
 * WIRE LOADS

@@ -1,4 +1,4 @@
-.subckt dunlink_lsdrv en data code out vddl vddh vss units=1
+.subckt dunlink_lsdrv en data code out rail vddl vddh vss
 
 * GATING ON VDDL
 * hv devices throughout, because lv leaks about a hundred times more at 85 C.
@@ -44,11 +44,10 @@ xinv2_n drive2 drive1 vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68
 * Each opening switch must clamp its drain near ground while the tank amplitude recovers, which
 * takes about 0.5 us after a code-15 opening. The two diodes move the gates quickly to within a
 * threshold of their final level, and the rhigh then sets a tail of about 1 us through the
-* threshold, where the channel still clamps the drain. The cap brings every gate line to about
-* 0.45 pF, so one resistor length serves every bit.
+* threshold, where the channel still clamps the drain. The level above places a line cap beside
+* each driver that brings every gate line to about 0.45 pF, so one resistor length serves every
+* bit. rail is a port only so that a bench can read the gates' high level.
 xfall out out drive2 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrise drive2 drive2 out vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xslew drive2 out vss rhigh w=0.5u l=920u $ 2.5 Mohm
-xline out vss cap_cmim w={units == 8 ? 6.8u : units == 4 ? 13.2u : units == 2 ? 15.3u : 16.3u}
-+ l={units == 8 ? 6.8u : units == 4 ? 13.2u : units == 2 ? 15.3u : 16.3u} $ 0.07 to 0.4 pF
+xslew drive2 out vss rhigh w=0.5u l=22.34u b=39 $ 2.5 Mohm, 40 legs of the same effective length as one 920 um strip
 .ends dunlink_lsdrv
