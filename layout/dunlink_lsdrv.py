@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+import gdstk
+
+from devices import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
+                     THICKGATEOX, TOPMETAL1, VIA1, VIA2, VIA3, box, draw, label, top_via, via_stack,
+                     write)
+
+BLOCK = "dunlink_lsdrv"
+
+# DEVICE KINDS
+# (width, length, PMOS), one PCell each
+KINDS = {
+    "n1_045": (1.0, 0.45, False),
+    "n2_045": (2.0, 0.45, False),
+    "n4_045": (4.0, 0.45, False),
+    "n05_06": (0.5, 0.6, False),
+    "n1_06": (1.0, 0.6, False),
+    "n2_06": (2.0, 0.6, False),
+    "n4_06": (4.0, 0.6, False),
+    "p1_04": (1.0, 0.4, True),
+    "p2_04": (2.0, 0.4, True),
+    "p05_05": (0.5, 0.5, True),
+    "p2_05": (2.0, 0.5, True),
+    "p05_1": (0.5, 1.0, True),
+    "p05_6": (0.5, 6.0, True),
+}
+
+# ROUTING GRID
+GAP = 0.6               # active to active inside a row
+WELL_GAP = 4.0          # between the rail and vddl wells
+PITCH = 0.5             # Metal2 track and Metal3 spine pitch
+WIRE = 0.2
+STUB = 0.16
+HEAD = 0.51             # gate contact below the active
+FIRST_BELOW = 1.1
+FIRST_ABOVE = 0.6
+ROW_GAP = 0.6           # from a rail to the first track of the row above
+TIE_PITCH = 1.5
+WELL_TIE_PITCH = 3.0    # the ntap's nBuLay needs 1.5 um between tiles (NBL.b)
+
+# Nets that fall on a rising data edge (sel_n, shift_a, drive1) are kept away from those that
+# rise, because their coupling slows the shifter twice over. The same holds for the tracks.
+SPINES = ["en", "sel_n", "code", "drive1", "vddh", "shift_a", "rail", "data", "sel", "shift_b",
+          "drive2", "out"]
+SPINE_X = {net: -1.0 - PITCH * k for k, net in enumerate(SPINES)}
+VSS_X = SPINE_X[SPINES[-1]] - 2.0       # left edge of the vss strip
+
+
+def vline(top, layer, x, y0, y1, width=WIRE):
+    box(top, layer, x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2)
+
+
+def hline(top, layer, x0, x1, y):
+    box(top, layer, min(x0, x1) - 0.2, y - WIRE / 2, max(x0, x1) + 0.2, y + WIRE / 2)
+
+
+def via1(top, x, y):
+    box(top, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    box(top, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via2(top, x, y):
+    box(top, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via3(top, x, y):
+    box(top, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(top, METAL3, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+class Row:
+    """Devices side by side with gates down, tracks below and above, and a tie rail on top.
+
+    Items are (kind, left net, gate net, right net) or ("gap", width).
+    """
+
+    def __init__(self, top, cells, y0, items, x0=0.0):
+        self.top, self.cells, self.y0 = top, cells, y0
+        self.terminals = []
+        self.fingers = []
+        x = x0
+        for item in items:
+            if item[0] == "gap":
+                x += item[1] - GAP
+                continue
+            width, length, pmos = KINDS[item[0]]
+            gate = (x + 0.34, x + 0.34 + length)
+            centre = (gate[0] + gate[1]) / 2
+            top.add(gdstk.Reference(cells[item[0]], (x, y0)))
+            box(top, GATPOLY, gate[0], y0 - 0.66, gate[1], y0 - 0.18)
+            box(top, CONT, centre - 0.08, y0 - HEAD - 0.08, centre + 0.08, y0 - HEAD + 0.08)
+            box(top, METAL1, centre - 0.13, y0 - HEAD - 0.18, centre + 0.13, y0 - HEAD + 0.18)
+            self.terminals.append((x + 0.15, y0 + width, item[1], "sd"))
+            self.terminals.append((centre, y0 - HEAD, item[2], "gate"))
+            self.terminals.append((x + length + 0.53, y0 + width, item[3], "sd"))
+            self.fingers.append((x, x + length + 0.68, width, pmos))
+            x += length + 0.68 + GAP
+        self.x1 = x - GAP
+        self.height = max(finger[2] for finger in self.fingers)
+
+    def route(self, below, above, rails, spine_points):
+        top, y0 = self.top, self.y0
+        self.below = {net: y0 - FIRST_BELOW - PITCH * k for k, net in enumerate(below)}
+        self.above = {net: y0 + self.height + FIRST_ABOVE + PITCH * k
+                      for k, net in enumerate(above)}
+        self.rail_y = y0 + self.height + FIRST_ABOVE + PITCH * max(len(above) - 1, 0) + 0.6
+        extents = {}
+        for x, y, net, side in self.terminals:
+            if net in rails:
+                vline(top, METAL1, x, y - 0.1, self.rail_y + 0.5, STUB)
+                continue
+            track = self.below[net] if side == "gate" else self.above[net]
+            vline(top, METAL1, x, y, track, STUB)
+            via1(top, x, track)
+            low, high = extents.get((net, track), (x, x))
+            extents[net, track] = (min(low, x), max(high, x))
+        for (net, track), (low, high) in extents.items():
+            if net in SPINE_X:
+                low = min(low, SPINE_X[net])
+                via2(top, SPINE_X[net], track)
+                spine_points.setdefault(net, []).append(track)
+            hline(top, METAL2, low, high, track)
+
+    @staticmethod
+    def start(y, below):
+        """Bottom of the row's actives above a rail whose top edge is at y."""
+        return y + ROW_GAP + FIRST_BELOW + PITCH * (len(below) - 1)
+
+    def span(self):
+        return min(f[0] for f in self.fingers), max(f[1] for f in self.fingers)
+
+    def oxide(self):
+        low, high = self.span()
+        pmos = self.fingers[0][3]
+        margin = 0.62 if pmos else 0.27
+        box(self.top, THICKGATEOX, low - margin, self.y0 - 1.0, high + margin,
+            self.y0 + self.height + 0.62)
+        if pmos:
+            box(self.top, PSD, low - 0.18, self.y0 - 0.9, high + 0.18, self.y0 + self.height + 0.4)
+
+    def well(self, x0, x1):
+        box(self.top, NWELL, x0 - 0.62, self.y0 - 1.0, x1 + 0.62, self.rail_y + 1.3)
+
+
+def tie_rail(top, cell, x0, x1, y, pitch=TIE_PITCH):
+    count = int((x1 - x0 - 1.0) // pitch) + 1
+    offset = (x1 - x0 - 1.0 - pitch * (count - 1)) / 2
+    for k in range(count):
+        top.add(gdstk.Reference(cell, (x0 + offset + pitch * k, y)))
+    box(top, METAL1, x0, y + 0.03, x1, y + 0.97)
+
+
+def to_spine(top, x, y, net, spine_points):
+    """Metal4 from a via stack at (x, y) over to the net's spine."""
+    hline(top, METAL4, x, SPINE_X[net], y)
+    via3(top, SPINE_X[net], y)
+    spine_points[net].append(y)
+
+
+def main():
+    devices = {kind: ("pmosHV" if pmos else "nmosHV", f"w={width:g}u,l={length:g}u,ng=1")
+               for kind, (width, length, pmos) in KINDS.items()}
+    devices["ptap"] = ("ptap1", "w=1u,l=1u")
+    devices["ntap"] = ("ntap1", "w=1u,l=1u")
+    devices["decap"] = ("cmim", "w=18u,l=18u")
+    devices["hold"] = ("cmim", "w=8u,l=8u")
+    # 40 legs of 22.34 um, the same effective length as one straight 920 um strip
+    devices["slew"] = ("rhigh", "w=0.5u,l=22.34u,b=39")
+    cells = draw("lsdrv", devices)
+    top = gdstk.Cell(BLOCK)
+    spine_points = {}
+    vss_rails = [0.0]
+
+    # NMOS ROW
+    # Gating stack and shifter on the left, driver and edge diodes on the right
+    n_items = [("n1_045", "sel_n", "en", "stack1"), ("n1_045", "stack1", "data", "stack2"),
+               ("n1_045", "stack2", "code", "vss"), ("n1_045", "vss", "sel_n", "sel"),
+               ("n4_045", "vss", "sel", "shift_a"), ("n2_045", "vss", "sel_n", "shift_b"),
+               ("n05_06", "vss", "shift_a", "shift_b"), ("n1_06", "vss", "shift_b", "drive1"),
+               ("n2_06", "vss", "drive1", "drive2"), ("n1_06", "drive2", "out", "out"),
+               ("n1_06", "out", "drive2", "drive2"), ("n4_06", "rail", "vddh", "vddh")]
+    n_below = ["shift_a", "en", "data", "sel", "shift_b", "code", "drive1", "vddh", "sel_n", "out",
+               "drive2"]
+    n_above = ["stack1", "sel_n", "stack2", "shift_a", "vddh", "shift_b", "sel", "drive2", "out",
+               "rail", "drive1"]
+    nrow = Row(top, cells, Row.start(1.0, n_below), n_items)
+    nrow.route(n_below, n_above, {"vss"}, spine_points)
+    nrow.oxide()
+    width = nrow.x1
+    vss_rails.append(nrow.rail_y)
+
+    # PMOS ROW
+    # Shifter loads and driver in a well on rail, gating in its own vddl well. The loads stay
+    # as drawn in the schematic (0.5/1 against 0.5/6) for the shifter's power-up state.
+    rail_items = [("p05_1", "rail", "shift_b", "shift_a"), ("p05_6", "rail", "shift_a", "shift_b"),
+                  ("p05_05", "rail", "shift_b", "drive1"), ("p2_05", "rail", "drive1", "drive2")]
+    vddl_items = [("p1_04", "vddl", "en", "sel_n"), ("p1_04", "vddl", "data", "sel_n"),
+                  ("p1_04", "vddl", "code", "sel_n"), ("p2_04", "vddl", "sel_n", "sel")]
+    p_below = ["shift_b", "data", "en", "shift_a", "code", "drive1", "sel_n"]
+    p_above = ["sel_n", "shift_a", "drive1", "sel", "shift_b", "drive2"]
+    prow = Row(top, cells, Row.start(nrow.rail_y + 1.0, p_below),
+               rail_items + [("gap", WELL_GAP)] + vddl_items)
+    prow.route(p_below, p_above, {"rail", "vddl"}, spine_points)
+    rail_x1 = prow.fingers[len(rail_items) - 1][1]
+    vddl_x0 = prow.fingers[len(rail_items)][0]
+    prow.oxide()
+    prow.well(0.0, rail_x1)
+    prow.well(vddl_x0, prow.x1)
+    tie_rail(top, cells["ntap"], 0.0, rail_x1, prow.rail_y, WELL_TIE_PITCH)
+    tie_rail(top, cells["ntap"], vddl_x0, prow.x1, prow.rail_y, WELL_TIE_PITCH)
+    label(top, METAL1, "vddl", prow.x1 - 1.0, prow.rail_y + 0.5)
+    width = max(width, prow.x1)
+
+    # Rail well out to its spine
+    rail_spine = SPINE_X["rail"]
+    box(top, METAL1, rail_spine - 0.2, prow.rail_y + 0.03, 0.0, prow.rail_y + 0.97)
+    via1(top, rail_spine, prow.rail_y + 0.5)
+    hline(top, METAL2, rail_spine - 0.2, rail_spine + 0.2, prow.rail_y + 0.5)
+    via2(top, rail_spine, prow.rail_y + 0.5)
+    spine_points["rail"].append(prow.rail_y + 0.5)
+
+    # TOP TIE
+    y = prow.rail_y + 1.8
+    vss_rails.append(y)
+
+    # CAPACITORS
+    # hold_b sits low, so that shift_b reaches its plate over the shortest wire. The decap and
+    # hold_a share their top plates on rail.
+    cap_y = y + 3.0
+    decap_x, hold_x = 1.0, 24.0
+    top.add(gdstk.Reference(cells["decap"], (decap_x, cap_y)))
+    top.add(gdstk.Reference(cells["hold"], (hold_x, cap_y)))
+    top.add(gdstk.Reference(cells["hold"], (hold_x, cap_y + 11.0)))
+    box(top, TOPMETAL1, decap_x + 17.0, cap_y + 11.22, hold_x + 1.0, cap_y + 17.78)
+
+    # Bottom plates on vss down to the top tie
+    for x in (decap_x + 9.0, hold_x + 4.0):
+        box(top, METAL5, x - 0.5, y + 0.1, x + 0.5, cap_y)
+        via_stack(top, x, y + 0.5, 1, 5)
+
+    # hold_b top plate (shift_b) through a Metal5 island between the caps
+    gap_x = (decap_x + 18.6 + hold_x - 0.6) / 2
+    box(top, TOPMETAL1, gap_x, cap_y + 2.18, hold_x + 1.0, cap_y + 3.82)
+    to_spine(top, gap_x, top_via(top, gap_x, cap_y + 3.0), "shift_b", spine_points)
+
+    # hold_a bottom plate (shift_a) down between the hold caps and out along Metal4
+    tab_y = cap_y + 9.5
+    box(top, METAL5, hold_x + 0.5, cap_y + 9.1, hold_x + 1.5, cap_y + 10.6)
+    via_stack(top, hold_x + 1.0, tab_y, 4, 5)
+    to_spine(top, hold_x + 1.0, tab_y, "shift_a", spine_points)
+
+    # Rail plates through a Metal5 island on the left
+    pad_x = decap_x - 2.2
+    box(top, TOPMETAL1, pad_x, cap_y + 5.18, decap_x + 1.0, cap_y + 6.82)
+    to_spine(top, pad_x, top_via(top, pad_x, cap_y + 6.0), "rail", spine_points)
+
+    # SLEW RESISTOR
+    # Beside the rows, both heads at the bottom and out along Metal4 under the bottom tie
+    slew_x, slew_y = width + 2.0, 2.0
+    top.add(gdstk.Reference(cells["slew"], (slew_x, slew_y)))
+    for (hx, hy), net, track in (((0.25, -0.28), "drive2", 1.2), ((26.77, -0.48), "out", 0.6)):
+        x = slew_x + hx
+        box(top, METAL1, x - 0.15, track, x + 0.15, slew_y + hy)
+        via_stack(top, x, track, 1, 4)
+        to_spine(top, x, track, net, spine_points)
+
+    # TIES
+    for rail_y in vss_rails:
+        box(top, METAL1, VSS_X, rail_y + 0.03, 0.5, rail_y + 0.97)
+        tie_rail(top, cells["ptap"], 0.0, width if rail_y < y else hold_x + 8.0, rail_y)
+    box(top, METAL1, VSS_X, vss_rails[0] + 0.03, VSS_X + 1.0, vss_rails[-1] + 0.97)
+    label(top, METAL1, "vss", VSS_X + 0.5, vss_rails[0] + 0.5)
+
+    # SPINES
+    for net, points in spine_points.items():
+        vline(top, METAL3, SPINE_X[net], min(points), max(points))
+    for net in ("en", "data", "code", "out", "rail", "vddh"):
+        label(top, METAL3, net, SPINE_X[net], min(spine_points[net]))
+
+    write(top, BLOCK)
+
+
+if __name__ == "__main__":
+    main()
