@@ -60,7 +60,7 @@ crx rx 0 50f
 save v(tank_p) v(tank_n) v(prim) i(vprim) v(vddh)
 foreach bit 0 1 2 3
   save v(xdut.xdrv{$bit}.sel) v(xdut.xdrv{$bit}.sel_n) v(xdut.xdrv{$bit}.shift_a) v(xdut.xdrv{$bit}.shift_b)
-  save v(xdut.g{$bit}) v(xdut.xdrv{$bit}.rail) v(xdut.xdrv{$bit}.drive1) v(xdut.xdrv{$bit}.drive2)
+  save v(xdut.g{$bit}) v(xdut.rail{$bit}) v(xdut.xdrv{$bit}.drive1) v(xdut.xdrv{$bit}.drive2)
   foreach j 0 1 2 3 4 5 6 7
     let unit = $j
     if unit lt 2^$bit
@@ -146,7 +146,7 @@ let drains_found = 0
 foreach bit 0 1 2 3
   let sel = v(xdut.xdrv{$bit}.sel)
   let sel_n = v(xdut.xdrv{$bit}.sel_n)
-  let rail = v(xdut.xdrv{$bit}.rail)
+  let rail = v(xdut.rail{$bit})
   let shift_a = v(xdut.xdrv{$bit}.shift_a)
   let shift_b = v(xdut.xdrv{$bit}.shift_b)
   let drive1 = v(xdut.xdrv{$bit}.drive1)
