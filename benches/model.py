@@ -14,7 +14,7 @@ from model.ngspice import SimulationError, run, workdir  # noqa: E402
 PERIOD = 1 / model.FREQUENCY
 CODES = range(2 ** len(model.UNIT_WEIGHTS))
 PROBE_UNIT = "d3_0"             # a bit-3 unit in the middle of the array
-LINE_CAP = {1: "16.3u", 2: "15.3u", 4: "13.2u", 8: "6.8u"}   # side of each bit's line cap, as in the top
+LINE_CAP = {1: "16.3u", 2: "15.3u", 4: "13.2u", 8: "6.8u"}    # as the top places them
 
 
 def corner_value(name, default=None):
