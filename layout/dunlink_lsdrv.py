@@ -172,7 +172,7 @@ def main():
     vss_rails = [0.0]
 
     # NMOS ROW
-    # Gating stack and shifter on the left, driver and edge diodes on the right
+    # Gating stack and shifter on the left, then the driver, the edge diodes and the rail follower
     n_items = [("n1_045", "sel_n", "en", "stack1"), ("n1_045", "stack1", "data", "stack2"),
                ("n1_045", "stack2", "code", "vss"), ("n1_045", "vss", "sel_n", "sel"),
                ("n4_045", "vss", "sel", "shift_a"), ("n2_045", "vss", "sel_n", "shift_b"),
@@ -190,8 +190,8 @@ def main():
     vss_rails.append(nrow.rail_y)
 
     # PMOS ROW
-    # Shifter loads and driver in a well on rail, gating in its own vddl well. The loads stay
-    # as drawn in the schematic (0.5/1 against 0.5/6) for the shifter's power-up state.
+    # Shifter loads and driver in a well on rail, gating in a vddl well of its own. The loads
+    # keep their unequal 0.5/1 and 0.5/6 um, which set the shifter's power-up state.
     rail_items = [("p05_1", "rail", "shift_b", "shift_a"), ("p05_6", "rail", "shift_a", "shift_b"),
                   ("p05_05", "rail", "shift_b", "drive1"), ("p2_05", "rail", "drive1", "drive2")]
     vddl_items = [("p1_04", "vddl", "en", "sel_n"), ("p1_04", "vddl", "data", "sel_n"),
@@ -258,9 +258,11 @@ def main():
     # Beside the rows, both heads at the bottom and out along Metal4 under the bottom tie
     slew_x, slew_y = width + 2.0, 2.0
     top.add(gdstk.Reference(cells["slew"], (slew_x, slew_y)))
-    for (hx, hy), net, track in (((0.25, -0.28), "drive2", 1.2), ((26.77, -0.48), "out", 0.6)):
-        x = slew_x + hx
-        box(top, METAL1, x - 0.15, track, x + 0.15, slew_y + hy)
+    heads = sorted(polygon.bounding_box() for polygon in cells["slew"].polygons
+                   if (polygon.layer, polygon.datatype) == METAL1)
+    for ((hx0, hy0), (hx1, hy1)), net, track in zip(heads, ("drive2", "out"), (1.2, 0.6)):
+        x = slew_x + (hx0 + hx1) / 2
+        box(top, METAL1, x - 0.15, track, x + 0.15, slew_y + (hy0 + hy1) / 2)
         via_stack(top, x, track, 1, 4)
         to_spine(top, x, track, net, spine_points)
 
