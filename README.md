@@ -15,11 +15,11 @@ dunlink is the uplink load modulator and downlink ASK receiver that sits beside 
  en ──▶ level shift ──▶ dunlink_bias (beta multiplier + start-up) ──┴─────────────────┘
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`, sized from the gm/ID tables in `tables/`, and the top `cells/dunlink.spice` wires them with estimated wire loads between the blocks. The bank, the envelope detector, the comparator and the reference are drawn, and every bench that holds one of them simulates it extracted. The four bit drivers are still schematics. Nothing but the link is ideal: the gating, the level shifters and the enable shifter are transistors too. The benches in `benches/` are plain ngspice decks, and the link they share is `benches/link.inc`.
+Every block is a hand-written SPICE subcircuit in `cells/`, sized from the gm/ID tables in `tables/`, and the top `cells/dunlink.spice` wires them with estimated wire loads between the blocks. All five blocks are drawn, and every bench that holds one of them simulates it extracted. Nothing but the link is ideal: the gating, the level shifters and the enable shifter are transistors too. The benches in `benches/` are plain ngspice decks, and the link they share is `benches/link.inc`.
 
 ## Results
 
-The figures below come from run H, `bash .ci/run` on a clean clone of commit e1fa5f0 with an empty HOME and nothing else running. Every locked row is met at tt, ss_cold and ff_hot, and the four block configurations end SIGNOFF PASS. `signoff/dunlink.toml` ends SIGNOFF OPEN, because the project row comparator_hysteresis_low is missed and stands in `signoff/pending` (see below). The full table, with each row's figure at each corner, its margin and the netlists it comes from, is in `doc/datasheet.md`, together with the main curves, the pins, the frame timing and the devices chosen. The benches of the top hold the extracted bank, detector, comparator and reference, and the drivers as schematics (signoff labels such a mixed deck "on the schematic"). The smallest margins are these:
+The figures below come from run H, `bash .ci/run` on a clean clone of commit e1fa5f0 with an empty HOME and nothing else running. Every locked row is met at tt, ss_cold and ff_hot, and the four block configurations end SIGNOFF PASS. `signoff/dunlink.toml` ends SIGNOFF OPEN, because the project row comparator_hysteresis_low is missed and stands in `signoff/pending` (see below). The full table, with each row's figure at each corner, its margin and the netlists it comes from, is in `doc/datasheet.md`, together with the main curves, the pins, the frame timing and the devices chosen. In run H the benches of the top held the extracted bank, detector, comparator and reference, and the drivers as schematics (signoff labels such a mixed deck "on the schematic"). The drivers have been drawn since (see the driver below). The smallest margins are these:
 
 | row | worst figure (corner) | limit | margin | netlists |
 |---|---|---|---|---|
@@ -49,11 +49,12 @@ The crossings of the specification's ranges were run once outside CI, before the
 
 ## The drawn blocks
 
-The bank, the detector, the comparator and the reference are drawn, each by one short gdstk script in `layout/` from the kit's PCells (`layout/devices.py`, `layout/pcell.py`). `make layout` builds them into `build/gds/` (no GDS is committed), `make layout-png` remakes the pictures below, and `make rules` runs the project's own measurement of LU.b and of the wide-metal spacing rule (`layout/rules.py`) and the kit's antenna deck (`layout/antenna.py`) on each. Every bench of `signoff/dunlink.toml` that holds a drawn block simulates it extracted with its wiring capacitance, and each block also has a configuration of its own with one row on the block alone and a planted fault that changes its layout and schematic alike.
+The bank, the four bit drivers, the detector, the comparator and the reference are drawn, each block by one short gdstk script in `layout/` from the kit's PCells (`layout/devices.py`, `layout/pcell.py`). `make layout` builds them into `build/gds/` (no GDS is committed), `make layout-png` remakes the pictures below, and `make rules` runs the project's own measurement of LU.b and of the wide-metal spacing rule (`layout/rules.py`) and the kit's antenna deck (`layout/antenna.py`) on each. Every bench of `signoff/dunlink.toml` that holds a drawn block simulates it extracted with its wiring capacitance, and each block also has a configuration of its own with one row on the block alone and a planted fault that changes its layout and schematic alike.
 
 | block | size | area | own row, worst figure in run H |
 |---|---|---|---|
 | dunlink_bank | 290.3 x 175.6 um | 50,978 um2 | bank_step 6.54 % (ff_hot), at least 5 % |
+| dunlink_lsdrv (one a bit) | 60.4 x 53.7 um | 3,243 um2 | lsdrv_rise 452.0 ns (ss_cold), at most 500 ns, not in run H (see the driver below) |
 | dunlink_envdet | 100.2 x 160.1 um | 16,042 um2 | envdet_step 57.89 mV (ff_hot), at least 50 mV |
 | dunlink_comp | 80.5 x 64.9 um | 5,225 um2 | comp_hysteresis 6.20 mV (ss_cold), at most 25 mV |
 | dunlink_bias | 78.6 x 23.4 um | 1,842 um2 | bias_settle 0.77 us (ss_cold), at most 5 us |
@@ -63,6 +64,46 @@ The bank, the detector, the comparator and the reference are drawn, each by one 
 ![dunlink_bank](doc/bank_layout.png)
 
 Each half is three rows of five units, every bit is spread symmetrically about the centre unit, and the tank_n half is the mirror image of the tank_p half. A ring of 30 dummy units surrounds the array. Their caps have both plates on vss, and their switches are drawn as gate fingers and Metal1 without diffusion, so the extracted bank holds only the 60 working transistor fingers. Each switch has its own substrate tie, so every part of every N+ area lies within 4 um of a tie, and a p+ ring closes the array. The tank lines run on TopMetal1 and never cross the gate lines, which run on Metal2 and Metal3. The planted fault `tests/faults/bank_wiring.patch` wires one bit-3 unit to the bit-2 gate line, and model_depth catches it.
+
+### Driver
+
+![dunlink_lsdrv](doc/lsdrv_layout.png)
+
+One drawn driver serves every bit. The line cap that sets each gate line to about 0.45 pF (16.3, 15.3, 13.2 and 6.8 um square for bits 0 to 3) is no longer inside the driver. The top places it beside each driver instance, and benches/bank.sp and benches/model.py do the same, so every deck holds the same circuit as before.
+
+The NMOS row at the bottom holds the VDDL gating stack, the shifter's pulls and keeper, both driver inverters, the two edge diodes and the rail follower. The PMOS row above it holds the shifter loads and the driver's PMOS in a well on rail, and the gating PMOS in a VDDL well of their own. The shifter is drawn with its power-up asymmetry as designed: load_a 0.5/1 um against load_b 0.5/6 um, pull_a 4 um wide against pull_b 2 um, the keeper, and two 8 x 8 um hold caps. The 0.5 pF rail decap and the hold caps sit above the rows, and the 2.5 Mohm rhigh is bent into 40 legs of 22.34 um beside them, the same effective length as one straight 920 um strip. The tracks and spines of the nets that fall on a rising data edge (sel_n, shift_a, drive1) are kept away from those that rise, because shift_b is charged by load_b alone and its wiring sets most of the difference from the schematic (see the failure note "Drawn driver slower than its schematic").
+
+| port | function |
+|---|---|
+| en, data, code | VDDL inputs, the gate line is high when all three are high |
+| out | the bit's gate line |
+| rail | the driver's rail, one threshold below VDDH and the gate's high level, for benches only (left open in the top) |
+| vddl, vddh, vss | supplies |
+
+The bench `benches/lsdrv.sp` drives the drawn driver with the bit-3 line cap and the gates of the 16 bit-3 switches (6/0.6 um in two fingers, drains and sources grounded), and times data to the gate line at half the rail. The rail is read just before the data edge, because the line is still climbing on the rhigh tail microseconds later. The planted fault `tests/faults/lsdrv_rise_open.patch` leaves the rise diode xrise off the gate line, and lsdrv_rise catches it at every corner.
+
+| corner | schematic | extracted | extracted, with the fault |
+|---|---|---|---|
+| tt | 121.6 ns | 141.6 ns | 957 ns |
+| ss_cold | 410.1 ns | 452.0 ns | 1296 ns |
+| ff_hot | 60.7 ns | 73.6 ns | 620 ns |
+
+The extracted and fault figures come from `signoff run signoff/dunlink_lsdrv.toml -j 2` at commit a2498c8 (SIGNOFF PASS), and the schematic figures from `signoff sim signoff/dunlink_lsdrv.toml lsdrv --corner C --schematic -j 1` at commit a645255, which holds the same driver.
+
+With all five blocks extracted in `signoff/dunlink.toml`, we ran the uplink bench at each corner and the model and supply benches at tt, one run at a time with `signoff sim signoff/dunlink.toml BENCH --corner C -j 1` at commit 63c90bf (the uplink at tt at bb59c53, which differs only in a comment and the picture). Every row they feed is met:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| uplink_step | at least 5 % | 7.72 % | 9.10 % | 6.50 % |
+| link_efficiency | at least 65 % | 86.98 % | 87.04 % | 86.86 % |
+| off_drain_peak | at most 3.3 V | 2.868 V | 2.891 V | 2.842 V |
+| hv_gate_uplink | at most 3.6 V | 2.707 V | 2.634 V | 2.923 V |
+| open_drain_low_uplink | at least -0.3 V | -0.198 V | -0.190 V | -0.221 V |
+| model_depth | at most 1 | 0.180 | not run | not run |
+| supply_gates_low, worst of 5 samples | at most 0.3 V | 0.101 V | not run | not run |
+| supply_bias_off, worst of 5 samples | at most 1 uA | 0.028 uA | not run | not run |
+
+The other benches of the top (system, downlink, startup, refstart, refloop, comparator, rx, powerdown and model_ber) have not been run with the drawn drivers yet.
 
 ### Detector
 
