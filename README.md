@@ -103,7 +103,7 @@ With all five blocks extracted in `signoff/dunlink.toml`, we ran the uplink benc
 | supply_gates_low, worst of 5 samples | at most 0.3 V | 0.101 V | not run | not run |
 | supply_bias_off, worst of 5 samples | at most 1 uA | 0.028 uA | not run | not run |
 
-The other benches of the top (system, downlink, startup, refstart, refloop, comparator, rx, powerdown and model_ber) have not been run with the drawn drivers yet.
+The other benches that hold the drivers (system, downlink, rx and powerdown) have not been run with the drawn drivers yet.
 
 ### Detector
 
