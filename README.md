@@ -90,7 +90,7 @@ The bench `benches/lsdrv.sp` drives the drawn driver with the bit-3 line cap and
 
 The extracted and fault figures come from `signoff run signoff/dunlink_lsdrv.toml -j 2` at commit a2498c8 (SIGNOFF PASS), and the schematic figures from `signoff sim signoff/dunlink_lsdrv.toml lsdrv --corner C --schematic -j 1` at commit a645255, which holds the same driver.
 
-With all five blocks extracted in `signoff/dunlink.toml`, we ran the uplink bench at each corner and the model and supply benches at tt, one run at a time with `signoff sim signoff/dunlink.toml BENCH --corner C -j 1` at commit 63c90bf (the uplink at tt at bb59c53, which differs only in a comment and the picture). Every row they feed is met:
+With all five blocks extracted in `signoff/dunlink.toml`, we ran the uplink bench at each corner and the model, supply, rx and powerdown benches at tt, one run at a time with `signoff sim signoff/dunlink.toml BENCH --corner C -j 1` at commit 63c90bf (the uplink at tt at bb59c53, which differs only in a comment and the picture, and rx and powerdown at 15c7f46, which differs only in the README). Every row they feed is met:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -102,8 +102,10 @@ With all five blocks extracted in `signoff/dunlink.toml`, we ran the uplink benc
 | model_depth | at most 1 | 0.180 | not run | not run |
 | supply_gates_low, worst of 5 samples | at most 0.3 V | 0.101 V | not run | not run |
 | supply_bias_off, worst of 5 samples | at most 1 uA | 0.028 uA | not run | not run |
+| rx_current | at most 40 uA | 32.48 uA | not run | not run |
+| powerdown_current (85 C, 1.32 V, 3.6 V) | at most 100 nA | 1.91 nA | not run | not run |
 
-The other benches that hold the drivers (system, downlink, rx and powerdown) have not been run with the drawn drivers yet.
+The system and downlink benches, which also hold the drivers, have not been run with the drawn drivers yet.
 
 ### Detector
 
