@@ -49,5 +49,5 @@ xinv2_n drive2 drive1 vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68
 * bit. rail is a port only so that a bench can read the gates' high level.
 xfall out out drive2 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrise drive2 drive2 out vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xslew drive2 out vss rhigh w=0.5u l=22.34u b=39 $ 2.5 Mohm, 40 legs of the same effective length as one 920 um strip
+xslew drive2 out vss rhigh w=0.5u l=22.34u b=39 $ 2.5 Mohm, 40 legs as long as one 920 um strip
 .ends dunlink_lsdrv
