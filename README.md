@@ -88,9 +88,9 @@ The bench `benches/lsdrv.sp` drives the drawn driver with the bit-3 line cap and
 | ss_cold | 410.1 ns | 452.0 ns | 1296 ns |
 | ff_hot | 60.7 ns | 73.6 ns | 620 ns |
 
-The extracted and fault figures come from `signoff run signoff/dunlink_lsdrv.toml -j 2` at commit a2498c8 (SIGNOFF PASS), and the schematic figures from `signoff sim signoff/dunlink_lsdrv.toml lsdrv --corner C --schematic -j 1` at commit a645255, which holds the same driver.
+The extracted and fault figures come from `signoff run signoff/dunlink_lsdrv.toml -j 2` at commit 7ac7da0 (SIGNOFF PASS), and the schematic figures from `signoff sim signoff/dunlink_lsdrv.toml lsdrv --corner C --schematic -j 1` at commit a645255, which holds the same driver.
 
-With all five blocks extracted in `signoff/dunlink.toml`, we ran the uplink bench at each corner and the model, supply, rx and powerdown benches at tt, one run at a time with `signoff sim signoff/dunlink.toml BENCH --corner C -j 1` at commit 63c90bf (the uplink at tt at bb59c53, which differs only in a comment and the picture, and rx and powerdown at 15c7f46, which differs only in the README). Every row they feed is met:
+With all five blocks extracted in `signoff/dunlink.toml`, we ran the uplink bench at each corner and the model, supply, rx, powerdown and system benches at tt, one run at a time with `signoff sim signoff/dunlink.toml BENCH --corner C -j 1` at commit 63c90bf (the uplink at tt at bb59c53, which differs only in a comment and the picture, rx and powerdown at 15c7f46 and system at 72a0c52, which differ from it only in the README and a unit test). Every row they feed is met:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -104,8 +104,12 @@ With all five blocks extracted in `signoff/dunlink.toml`, we ran the uplink benc
 | supply_bias_off, worst of 5 samples | at most 1 uA | 0.028 uA | not run | not run |
 | rx_current | at most 40 uA | 32.48 uA | not run | not run |
 | powerdown_current (85 C, 1.32 V, 3.6 V) | at most 100 nA | 1.91 nA | not run | not run |
+| main_step | at least 5 % | 7.88 % | not run | not run |
+| main_function (bit errors) | at most 0 | 0 | not run | not run |
+| hv_gate_system | at most 3.6 V | 2.651 V | not run | not run |
+| open_drain_low_system | at least -0.3 V | -0.137 V | not run | not run |
 
-The system and downlink benches, which also hold the drivers, have not been run with the drawn drivers yet.
+The downlink bench, which also holds the drivers, and the system bench at ss_cold and ff_hot have not been run with the drawn drivers yet.
 
 ### Detector
 
