@@ -90,7 +90,7 @@ The bench `benches/lsdrv.sp` drives the drawn driver with the bit-3 line cap and
 
 The extracted and fault figures come from `signoff run signoff/dunlink_lsdrv.toml -j 2` at commit 7ac7da0 (SIGNOFF PASS), and the schematic figures from `signoff sim signoff/dunlink_lsdrv.toml lsdrv --corner C --schematic -j 1` at commit a645255, which holds the same driver.
 
-With all five blocks extracted in `signoff/dunlink.toml`, we ran the uplink bench at each corner and the model, supply, rx, powerdown and system benches at tt, one run at a time with `signoff sim signoff/dunlink.toml BENCH --corner C -j 1` at commit 63c90bf (the uplink at tt at bb59c53, which differs only in a comment and the picture, rx and powerdown at 15c7f46 and system at 72a0c52, which differ from it only in the README and a unit test). Every row they feed is met:
+With all five blocks extracted in `signoff/dunlink.toml`, we ran the uplink bench at each corner and the model, supply, rx, powerdown and system benches at tt, one run at a time with `signoff sim signoff/dunlink.toml BENCH --corner C -j 1` at commit 63c90bf (the uplink at tt at bb59c53, which differs only in a comment and the picture, rx and powerdown at 15c7f46 and system at 72a0c52, which differ from it only in documents, a unit test and a layout script change that draws the same driver). Every row they feed is met:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
