@@ -41,10 +41,14 @@ xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb vddh_envdet 0 dunlink
 xcomp env ref rx_data ibcomp en enhb vddl_comp vddh_comp 0 dunlink_comp
 
 * UPLINK
-xdrv0 en data code0 g0 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv units=1
-xdrv1 en data code1 g1 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv units=2
-xdrv2 en data code2 g2 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv units=4
-xdrv3 en data code3 g3 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv units=8
+xdrv0 en data code0 g0 rail0 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv
+xdrv1 en data code1 g1 rail1 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv
+xdrv2 en data code2 g2 rail2 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv
+xdrv3 en data code3 g3 rail3 vddl_lsdrv vddh_lsdrv 0 dunlink_lsdrv
+xline0 g0 0 cap_cmim w=16.3u l=16.3u
+xline1 g1 0 cap_cmim w=15.3u l=15.3u
+xline2 g2 0 cap_cmim w=13.2u l=13.2u
+xline3 g3 0 cap_cmim w=6.8u l=6.8u
 xbank tank_p tank_n g0 g1 g2 g3 0 dunlink_bank
 
 * WIRE LOADS
