@@ -1,9 +1,9 @@
-dunlink_comp alone: hysteresis from a slow triangle about a fixed ref
+dunlink_comp alone: static hysteresis from a DC sweep in both directions about a fixed ref
 
-.param vmid = 0.8
-.param span = 40m
-.param tstart = 5u
-.param tramp = 150u
+* The detector's ref at a 1 V tank
+.param vmid = 0.58
+.param span = 60m
+.param step = 0.05m
 .param ibias_nominal = 1.2u
 
 * SUPPLIES
@@ -12,36 +12,53 @@ vsuph vddh 0 {vddh}
 
 * ENABLE
 * en is a vddl signal and enhb its vddh complement, as the bias block's shifter makes them.
-ven en 0 pwl(0 0 1u 0 1.005u {vdd})
+ven en 0 dc {vdd}
 benhb enhb 0 v = {vddh} * (1 - v(en) / {vdd})
 
 * BIAS
 ibias ibias 0 dc {ibias_nominal}
 
 * INPUTS
-vtri inp 0 pwl(0 {vmid - span} {tstart} {vmid - span} {tstart + tramp} {vmid + span} {tstart + 2 * tramp} {vmid - span})
-vref inn 0 {vmid}
+vin inp 0 dc {vmid}
+vref inn 0 dc {vmid}
 
 * COMPARATOR
 xdut inp inn out ibias en enhb vddl vddh 0 dunlink_comp
 cload out 0 20f
 
-.tran 10n {tstart + 2 * tramp + 1u} 0 200n
+* for the control section
+.csparam half = {vdd / 2}
+.csparam mid = {vmid}
+.csparam low = {vmid - span}
+.csparam high = {vmid + span}
+.csparam step = {step}
 
 .control
-save v(inp) v(inn) v(out) v(vddl)
-run
-let half = v(vddl)[0] / 2
-let diff = v(inp) - v(inn)
-let trip_rise_v = 1
-let trip_fall_v = 1
-meas tran trip_rise_v find diff when v(out)=$&half rise=1 td=4u
-meas tran trip_fall_v find diff when v(out)=$&half fall=1 td=4u
-if abs(trip_rise_v) > 0.5 or abs(trip_fall_v) > 0.5
+save v(inp) v(inn) v(out)
+
+* UP AND DOWN
+* Each point of a DC sweep starts from the one before, so the comparator keeps its state until
+* its own trip point. Both sweeps start outside the hysteresis.
+let trip_rise_at = 100
+let trip_fall_at = 100
+dc vin $&low $&high $&step
+meas dc trip_rise_at when v(out)=$&half rise=1
+let rise = 1000 * (trip_rise_at - mid)
+set rise_mv = $&rise
+let negative = -step
+dc vin $&high $&low $&negative
+meas dc trip_fall_at when v(out)=$&half fall=1
+let fall = 1000 * (trip_fall_at - mid)
+set fall_mv = $&fall
+let trip_rise_mv = $rise_mv
+let trip_fall_mv = $fall_mv
+if abs(trip_rise_mv) > 500 or abs(trip_fall_mv) > 500
   echo "hysteresis_mv = 1000"
   quit 1
 end
-let hysteresis_mv = 1000 * (trip_rise_v - trip_fall_v)
+let hysteresis_mv = trip_rise_mv - trip_fall_mv
 echo "hysteresis_mv = $&hysteresis_mv"
+echo "trip_rise_mv = $&trip_rise_mv"
+echo "trip_fall_mv = $&trip_fall_mv"
 .endc
 .end

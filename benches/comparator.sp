@@ -1,24 +1,22 @@
-dunlink comparator: hysteresis, trip points and delay through the filter resistors
+dunlink comparator: static hysteresis, trip points, input current and delay through the filter resistors
 
 * The detector's ref at a 1 V tank at tt (0.579 V in model_ber), the smallest carrier, whose
-* ripple the hysteresis must clear
+* ripple the hysteresis must clear, and near the middle of its range at a 3 V tank
 .param vmid = 0.58
-.param span = 60m
-.param tri = 1
-.param tstart = 8u
-.param tramp = 150u
+.param vmid_3v = 1.2
+.param span = 40m
+.param step = 0.05m
 .param vlow = 0
 .param vhigh = 0
 .param vlast = 0
-.param tstop = {tstart + 2 * tramp + 2u}
-.param tmax = 200n
 
 * SUPPLIES
 vsupl vddl 0 {vdd}
 vsuph vddh 0 {vddh}
 
 * ENABLE AND BIAS
-ven en_s 0 pwl(0 0 1u 0 1.005u {vdd})
+* The DC value holds en high for the sweeps, and the transient enables at 1 us.
+ven en_s 0 dc {vdd} pwl(0 0 1u 0 1.005u {vdd})
 ren en_s en 1k
 xbias en ibdet ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
 * The detector's four gate bias diodes
@@ -28,53 +26,104 @@ xdetload3 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.
 xdetload4 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * INPUTS
-* The triangle is used by the first run, and the steps by the second, which moves them past the
-* trip points found in the first.
-vtri tri_s 0 pwl(0 {vmid - tri * span} {tstart} {vmid - tri * span} {tstart + tramp} {vmid + tri * span} {tstart + 2 * tramp} {vmid - tri * span})
-vstep inp_s tri_s pwl(0 {vlow} 10u {vlow} 10.002u {vhigh} 12u {vhigh} 12.002u {vlast})
-xrenv inp_s inp 0 rppd w=0.5u l=97.5u b=0
-vref inn_s 0 {vmid}
-xrslow inn_s inn 0 rppd w=0.5u l=2920u b=0
+* The steps of the transient sit 20 mV past the trip points of the sweeps.
+vin inp_s 0 dc {vmid} pwl(0 {vmid + vlow} 10u {vmid + vlow} 10.002u {vmid + vhigh} 12u {vmid + vhigh} 12.002u {vmid + vlast})
+xrenv inp_s inp_r 0 rppd w=0.5u l=97.5u b=0
+vsense_p inp_r inp 0
+vref inn_s 0 dc {vmid}
+xrslow inn_s inn_r 0 rppd w=0.5u l=2920u b=0
+vsense_n inn_r inn 0
 xcslow inn 0 cap_cmim w=81.6u l=81.6u
 
 * COMPARATOR AND LOAD
 xdut inp inn out ibcomp en enhb vddl vddh 0 dunlink_comp
 cload out 0 20f
 
-.tran 10n {tstop} 0 {tmax}
+* for the control section
+.csparam half = {vdd / 2}
+.csparam mid = {vmid}
+.csparam mid_3v = {vmid_3v}
+.csparam span = {span}
+.csparam step = {step}
 
 .control
-save v(inp) v(inn) v(out) v(vddl)
-run
-let half = v(vddl)[0] / 2
-let diff = v(inp) - v(inn)
-let trip_rise_v = 1
-let trip_fall_v = 1
-meas tran trip_rise_v find diff when v(out)=$&half rise=1 td=8u
-meas tran trip_fall_v find diff when v(out)=$&half fall=1 td=8u
-if abs(trip_rise_v) > 0.5 or abs(trip_fall_v) > 0.5
-  echo "hysteresis_mv = 1000"
-  echo "trip_excursion_mv = 1000"
-  quit 1
-end
-let hysteresis_mv = 1000 * (trip_rise_v - trip_fall_v)
-let trip_excursion_mv = 1000 * max(abs(trip_rise_v), abs(trip_fall_v))
-echo "hysteresis_mv = $&hysteresis_mv"
-echo "trip_excursion_mv = $&trip_excursion_mv"
+save v(out) i(vsense_p) i(vsense_n)
+set iin = 0
 
-* Delay at 20 mV past each trip point
-let low_v = trip_fall_v - 30m
-let high_v = trip_rise_v + 20m
-let last_v = trip_fall_v - 20m
-alterparam tri = 0
+* INPUT CURRENT
+* Read at both ends and at the middle of each sweep. The point where the decision flips is left
+* out, because the solver's residue there read as 0.2 uA on ref in a sweep at tt.
+let points = 2 * span / step
+let centre_index = floor(points / 2)
+set centre_index = $&centre_index
+set last_index = $&points
+
+* STATIC TRIP POINTS
+* Each point of a DC sweep starts from the one before, so the comparator keeps its state until
+* its own trip point. Both sweeps start outside the hysteresis.
+foreach level 1 3
+  if $level = 1
+    let centre = mid
+    set suffix = ""
+  else
+    let centre = mid_3v
+    set suffix = "_3v"
+  end
+  alter vref dc = $&centre
+  let low = centre - span
+  let high = centre + span
+  let negative = -step
+  let trip_rise_at = 100
+  let trip_fall_at = 100
+  dc vin $&low $&high $&step
+  meas dc trip_rise_at when v(out)=$&half rise=1
+  let rise = 1000 * (trip_rise_at - centre)
+  set rise_mv = $&rise
+  let into_p = abs(i(vsense_p))
+  let into_n = abs(i(vsense_n))
+  foreach index 0 $centre_index $last_index
+    let iin = max($iin, 1e9 * max(into_p[$index], into_n[$index]))
+    set iin = $&iin
+  end
+  dc vin $&high $&low $&negative
+  meas dc trip_fall_at when v(out)=$&half fall=1
+  let fall = 1000 * (trip_fall_at - centre)
+  set fall_mv = $&fall
+  let into_p = abs(i(vsense_p))
+  let into_n = abs(i(vsense_n))
+  foreach index 0 $centre_index $last_index
+    let iin = max($iin, 1e9 * max(into_p[$index], into_n[$index]))
+    set iin = $&iin
+  end
+  if abs($rise_mv) > 500 or abs($fall_mv) > 500
+    echo "hysteresis{$suffix}_mv = 1000"
+    quit 1
+  end
+  let hysteresis = $rise_mv - $fall_mv
+  echo "hysteresis{$suffix}_mv = $&hysteresis"
+  echo "trip_rise{$suffix}_mv = $rise_mv"
+  echo "trip_fall{$suffix}_mv = $fall_mv"
+  if $level = 1
+    set trip_rise_1v = $rise_mv
+    set trip_fall_1v = $fall_mv
+  end
+end
+let excursion = max(abs($trip_rise_1v), abs($trip_fall_1v))
+echo "trip_excursion_mv = $&excursion"
+echo "iin_na = $iin"
+
+* DELAY
+* From 30 mV below the falling trip to 20 mV above the rising one, then to 20 mV below the
+* falling one, at the 1 V level
+alter vref dc = $&mid
+let low_v = $trip_fall_1v / 1000 - 30m
+let high_v = $trip_rise_1v / 1000 + 20m
+let last_v = $trip_fall_1v / 1000 - 20m
 alterparam vlow = $&low_v
 alterparam vhigh = $&high_v
 alterparam vlast = $&last_v
-alterparam tstop = 14u
-alterparam tmax = 2n
 reset
-run
-let half = v(vddl)[0] / 2
+tran 10n 14u 0 2n
 let delay_rise_s = 1
 let delay_fall_s = 1
 meas tran delay_rise_s trig at=10u targ v(out) val=$&half rise=1 td=10u
@@ -84,6 +133,10 @@ if delay_rise_s > 0.5 or delay_fall_s > 0.5
   quit 1
 end
 let delay_ns = 1e9 * max(delay_rise_s, delay_fall_s)
+let delay_rise_ns = 1e9 * delay_rise_s
+let delay_fall_ns = 1e9 * delay_fall_s
 echo "delay_ns = $&delay_ns"
+echo "delay_rise_ns = $&delay_rise_ns"
+echo "delay_fall_ns = $&delay_fall_ns"
 .endc
 .end

@@ -35,7 +35,8 @@ NOISE_POINTS = 20                  # a decade
 NOISE_BAND = (1e3, 1e9)            # Hz; below 1 kHz the comparator's flicker noise acts as offset drift
 RESISTOR_CHECK_AT = 100e3
 RESISTOR_TOLERANCE = 0.1
-BALANCE_LIMIT = 1e-3               # V between the comparator's decision nodes at its balanced point
+SPREAD_LIMIT = 0.2                 # V between side_n and side_p, inside the first stage's linear range
+LATCH_LIMIT = 0.1                  # of VDDH, dn from its low rail
 
 # OFFSET
 SEEDS = range(1, 31)
@@ -276,13 +277,14 @@ wrdata rhigh_noise.txt onoise_spectrum inoise_spectrum
 """
 
 
-def comparator_deck(common_mode, analysis):
+def comparator_deck(common_mode, analysis, offset=0.0):
     """The comparator biased from the bias block, whose detector output carries the detector's four
     gate bias units. Its inputs are fed through low, noiseless resistors, so that the detector's
     output filter and resistor noise are counted once, in the detector run."""
     return f"""
 
 .param vcm = {common_mode}
+.param offset = {offset}
 {SUPPLIES}
 ven en_s 0 {{vdd}}
 ren en_s en 1k
@@ -293,7 +295,7 @@ xdetload3 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.
 xdetload4 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * INPUTS
-vin inp_s 0 dc {{vcm}} ac 1
+vin inp_s 0 dc {{vcm + offset}} ac 1
 rin inp_s inp 1k noisy=0
 vref inn_s 0 dc {{vcm}}
 rref inn_s inn 1k noisy=0
@@ -304,26 +306,28 @@ crx rx 0 50f
 """
 
 
-def comparator_noise_deck(common_mode):
+def comparator_noise_deck(common_mode, offset):
     points = f"dec {NOISE_POINTS} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}"
-    # The comparator is linearised at its balanced point, inputs equal and both decision nodes at
-    # one level, where the hysteretic load shows a small negative conductance. The nodeset starts
-    # the operating point there, because from zero it settles into one of the two latched states.
+    # The comparator is linearised at its offset, the middle of its two trip points, in the state
+    # with the output high. There the decision stage is latched, so the loop through the steered
+    # hysteresis current is open, and the first stage is in its linear range about side_p.
     return comparator_deck(common_mode, f"""
-.nodeset v(xcomp.side_p)=0.6 v(xcomp.side_n)=0.6
+.nodeset v(xcomp.dn)=0 v(xcomp.decide)={{vddh}}
 .options sparse
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-let balance = v(xcomp.side_p) - v(xcomp.side_n)
-echo "balance_v = $&balance"
+let spread = v(xcomp.side_n) - v(xcomp.side_p)
+let latched = v(xcomp.dn)
+echo "spread_v = $&spread"
+echo "latched_v = $&latched"
 noise v(xcomp.side_p, xcomp.side_n) vin {points}
 setplot previous
 wrdata comparator_noise.txt onoise_spectrum inoise_spectrum
 .endc
-""")
+""", offset)
 
 
 def offset_deck(common_mode, name, step):
@@ -373,7 +377,7 @@ def sweep_trips(common_mode, name, step, seed=None):
             trip_point(down["input"], down["v(rx)"], threshold, rising=False))
 
 
-def noise(common_mode):
+def noise(common_mode, offset):
     # An estimate from .noise at the operating point without carrier. ngspice has no periodic noise
     # analysis and its devices are silent in transient, so the followers conducting only at the
     # carrier peaks is not seen.
@@ -391,9 +395,11 @@ def noise(common_mode):
         if abs(ratios[name] - 1) > RESISTOR_TOLERANCE:
             raise MeasurementError(f"{name} noise reads {ratios[name]:.3f} of 4kTR")
 
-    figures = run("comparator_noise", comparator_noise_deck(common_mode), ["balance_v"])
-    if abs(figures["balance_v"]) > BALANCE_LIMIT:
-        raise MeasurementError("the comparator did not settle at its balanced point")
+    figures = run("comparator_noise", comparator_noise_deck(common_mode, offset), ["spread_v", "latched_v"])
+    if abs(figures["spread_v"]) > SPREAD_LIMIT:
+        raise MeasurementError("the comparator's first stage is not in its linear range")
+    if figures["latched_v"] > LATCH_LIMIT * vddh:
+        raise MeasurementError("the comparator's decision stage is not latched high")
     detector = read_columns(folder / "detector_noise.txt", ["frequency", "onoise_spectrum"])
     comparator = read_columns(folder / "comparator_noise.txt",
                               ["frequency", "onoise_spectrum", "inoise_spectrum"])
@@ -412,8 +418,8 @@ def noise(common_mode):
 
 def main():
     steps, tanks, common_mode = envelope_steps()
-    noises = noise(common_mode)
     hysteresis_trips = sweep_trips(common_mode, "offset_nominal", NOMINAL_STEP)
+    noises = noise(common_mode, sum(hysteresis_trips) / 2)
     trips = [sweep_trips(common_mode, f"offset_{seed}", SWEEP_STEP, seed=seed) for seed in SEEDS]
     offset_mean, offset_sigma = offset_statistics(trips)
 

@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import math
+
 import gdstk
 
 from devices import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
@@ -12,16 +14,12 @@ BLOCK = "dunlink_comp"
 # the matched rows can be interleaved.
 KINDS = {
     "pin": (4.0, 2.0, True),
-    "pmirror": (2.0, 2.0, True),
-    "ptail": (4.0, 2.0, True),
-    "p1": (1.0, 1.0, True),
-    "p2": (2.0, 1.0, True),
+    "punit": (2.0, 2.0, True),
+    "physt": (0.5, 8.0, True),
     "p05": (0.5, 0.5, True),
-    "pnand": (1.0, 0.5, True),
+    "p1": (1.0, 0.5, True),
     "pout": (2.0, 0.5, True),
-    "ndiode": (1.0, 6.0, False),
-    "ncross": (1.03, 6.0, False),
-    "ncopy": (1.0, 3.0, False),
+    "nload": (1.0, 2.0, False),
     "n05": (0.5, 0.6, False),
     "n1": (1.0, 0.6, False),
 }
@@ -39,8 +37,8 @@ ROW_GAP = 0.6           # from a rail to the first track of the row above
 TIE_PITCH = 1.5
 WELL_TIE_PITCH = 3.0    # the ntap's nBuLay needs 1.5 um between tiles (NBL.b)
 
-# Side, decide and turn spines sit between quiet ones, to keep their coupling low
-SPINES = ["side_p", "enhb", "side_n", "en", "tail", "decide", "ibias", "turn", "enh", "outb",
+# The side spines sit between quiet ones, and the decision nodes away from them
+SPINES = ["side_p", "enhb", "side_n", "en", "tail", "ibias", "dn", "enh", "decide", "outb",
           "out"]
 SPINE_X = {net: -1.0 - PITCH * k for k, net in enumerate(SPINES)}
 VSS_X = SPINE_X[SPINES[-1]] - 2.0       # left edge of the vss strip
@@ -160,37 +158,48 @@ def main():
     devices["ptap"] = ("ptap1", "w=1u,l=1u")
     devices["ntap"] = ("ntap1", "w=1u,l=1u")
     devices["cbias"] = ("cmim", "w=18u,l=18u")
+    devices["rgain"] = ("rhigh", "w=0.5u,l=13.6u,b=9")
     cells = draw("comp", devices)
     top = gdstk.Cell(BLOCK)
     spine_points = {}
     y = 0.0
 
     # LOAD ROW
-    # Two fingers a device in a common-centroid row, sources on the left of every finger
-    diode_p = ("ndiode", "vss", "side_p", "side_p")
-    diode_n = ("ndiode", "vss", "side_n", "side_n")
-    cross_p = ("ncross", "vss", "side_n", "side_p")
-    cross_n = ("ncross", "vss", "side_p", "side_n")
-    load_items = [("dummy", "ncross"), diode_p, cross_n, cross_p, diode_n,
-                  diode_n, cross_p, cross_n, diode_p, ("dummy", "ncross")]
+    # Diode and mirror in ABBA order, the second-stage fingers at both ends
+    stage = ("nload", "vss", "side_n", "dn")
+    diode = ("nload", "vss", "side_p", "side_p")
+    mirror = ("nload", "vss", "side_p", "side_n")
+    load_items = [("dummy", "nload"), stage, diode, mirror, mirror, diode, stage,
+                  ("dummy", "nload")]
     load_below = ["side_p", None, None, "side_n"]
-    load_above = ["side_n", None, None, "side_p"]
+    load_above = ["side_n", None, None, "side_p", None, "dn"]
     y0 = y + FIRST_BELOW + PITCH * (len(load_below) - 1) + ROW_GAP
     load = Row(top, cells, y0, load_items)
+
+    # GAIN RESISTOR
+    # Turned over below the load row, its heads straight under the two gate tracks
+    resistor_x = 15.91
+    resistor_y = -1.0
+    top.add(gdstk.Reference(cells["rgain"], (resistor_x, resistor_y), rotation=math.pi))
+    heads = sorted((pol.bounding_box() for pol in cells["rgain"].polygons
+                    if (pol.layer, pol.datatype) == METAL1), key=lambda b: b[0][0])
+    for ((hx0, hy0), (hx1, hy1)), net in zip(heads, ("side_n", "side_p")):
+        load.terminals.append((resistor_x - (hx0 + hx1) / 2, resistor_y - (hy0 + hy1) / 2, net,
+                               "gate"))
+
     load.route(load_below, load_above, {"vss"}, spine_points)
     load.oxide()
     width = load.x1
     vss_rails = [load.rail_y]
     y = load.rail_y + 1.0
 
-    # SECOND STAGE AND OUTPUT, NMOS
-    n_items = [("dummy", "ncopy"), ("ncopy", "vss", "side_p", "decide"),
-               ("ncopy", "vss", "side_n", "turn"), ("dummy", "ncopy"),
-               ("n05", "vss", "enhb", "tail"), ("n05", "vss", "enhb", "decide"),
-               ("n05", "vss", "enhb", "enh"), ("n1", "vss", "en", "mid"),
-               ("n1", "mid", "decide", "outb"), ("n1", "vss", "outb", "out"), ("dummy", "n1")]
-    n_below = ["side_p", "enhb", "side_n", "en", "decide", None, "outb"]
-    n_above = ["decide", "enh", "turn", "tail", "outb", "mid", "out"]
+    # SECOND STAGE, PULLS AND OUTPUT, NMOS
+    n_items = [("dummy", "n05"), ("n05", "vss", "enhb", "tail"), ("n05", "vss", "enhb", "dn"),
+               ("n05", "vss", "enhb", "enh"), ("n1", "vss", "dn", "decide"),
+               ("n1", "vss", "en", "mid"), ("n1", "mid", "decide", "outb"),
+               ("n1", "vss", "outb", "out"), ("dummy", "n1")]
+    n_below = ["enhb", "dn", "en", "decide", "outb"]
+    n_above = ["tail", "dn", "enh", "decide", "mid", "outb", "out"]
     y0 = y + ROW_GAP + FIRST_BELOW + PITCH * (len(n_below) - 1)
     nrow = Row(top, cells, y0, n_items)
     nrow.route(n_below, n_above, {"vss"}, spine_points)
@@ -226,18 +235,19 @@ def main():
     y = pair.rail_y + 1.3
 
     # PMOS ROW
-    # Mirror and tails in a common-centroid group, then the second stage and the pulls in the
-    # vddh well, and the output gates in their own vddl well.
-    tail = ("ptail", "vddh", "ibias", "tail")
-    h_items = [("dummy", "ptail"), tail, tail, tail, ("pmirror", "vddh", "ibias", "ibias"),
-               tail, tail, tail, ("dummy", "ptail"), ("p1", "vddh", "turn", "turn"),
-               ("p2", "vddh", "turn", "decide"), ("dummy", "p1"),
-               ("p05", "vddh", "enh", "ibias"), ("p05", "vddh", "enh", "turn"),
-               ("p05", "vddh", "enhb", "enh")]
-    l_items = [("pnand", "vddl", "decide", "outb"), ("pnand", "vddl", "en", "outb"),
+    # Tail and load copies about the bias diode, the hysteresis source and its steering pair,
+    # then the pulls in the vddh well, and the output gates in their own vddl well.
+    tail = ("punit", "vddh", "ibias", "tail")
+    h_items = [("dummy", "punit"), tail, ("punit", "vddh", "ibias", "ibias"), tail,
+               ("punit", "vddh", "ibias", "dn"), ("dummy", "punit"),
+               ("physt", "vddh", "ibias", "hyst"), ("dummy", "p05"),
+               ("p05", "hyst", "decide", "side_p"), ("p05", "hyst", "dn", "side_n"),
+               ("dummy", "p05"), ("p1", "vddh", "dn", "decide"),
+               ("p05", "vddh", "enh", "ibias"), ("p05", "vddh", "enhb", "enh")]
+    l_items = [("p1", "vddl", "decide", "outb"), ("p1", "vddl", "en", "outb"),
                ("pout", "vddl", "outb", "out")]
-    p_below = ["turn", "enh", "decide", "enhb", "ibias", "en", "outb"]
-    p_above = ["turn", "tail", "ibias", "decide", "enh", "outb", "out"]
+    p_below = ["ibias", "decide", "dn", "enh", "enhb", "en", "outb"]
+    p_above = ["side_p", "tail", "ibias", "side_n", "hyst", "dn", "enh", "decide", "outb", "out"]
     y0 = y + ROW_GAP + FIRST_BELOW + PITCH * (len(p_below) - 1)
     prow = Row(top, cells, y0, h_items + [("gap", WELL_GAP)] + l_items)
     prow.route(p_below, p_above, {"vddh", "vddl"}, spine_points)
