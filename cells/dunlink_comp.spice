@@ -10,7 +10,7 @@ xmload dn ibias vddh vddh sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u
 * HYSTERESIS CURRENT
 * The decision steers a fixed current into one side of the first stage, so the trip points sit
 * at plus and minus I/gm about the offset. Mismatch of the pair and loads moves both together.
-xmhyst hyst ibias vddh vddh sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1/16 of the unit, 75 nA, 8 mV with the pair's gm
+xmhyst hyst ibias vddh vddh sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1/16 of the unit, 75 nA, about 9 mV of hysteresis with the pair's gm
 xmsteer_p side_p decide hyst vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ into the diode side while the output is low
 xmsteer_n side_n dn hyst vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ into the output side while it is high
 
@@ -25,7 +25,7 @@ xmdio_1 side_p side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2
 xmdio_2 side_p side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmmir_1 side_n side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmmir_2 side_n side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrgain side_n side_p vss rhigh w=0.5u l=13.6u b=9 $ 420 kohm (136 um in ten legs), a gain of 7 and a 15 ns pole
+xrgain side_n side_p vss rhigh w=0.5u l=13.6u b=9 $ about 400 kohm (136 um in ten legs), a gain near 6 and a pole near 15 ns
 
 * SECOND STAGE
 xmstage_1 dn side_n vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the diode's density at the load's current, so balanced at zero input
