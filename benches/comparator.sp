@@ -9,14 +9,16 @@ dunlink comparator: static hysteresis, trip points, input current and delay thro
 .param vlow = 0
 .param vhigh = 0
 .param vlast = 0
+.param enabled = 1
 
 * SUPPLIES
 vsupl vddl 0 {vdd}
 vsuph vddh 0 {vddh}
 
 * ENABLE AND BIAS
-* The DC value holds en high for the sweeps, and the transient enables at 1 us.
-ven en_s 0 dc {vdd} pwl(0 0 1u 0 1.005u {vdd})
+* The DC value holds en high for the sweeps. The transient starts from power-down, whose
+* operating point converges at every corner, and enables at 1 us.
+ven en_s 0 dc {vdd * enabled} pwl(0 0 1u 0 1.005u {vdd})
 ren en_s en 1k
 xbias en ibdet ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
 * The detector's four gate bias diodes
@@ -38,6 +40,10 @@ xcslow inn 0 cap_cmim w=81.6u l=81.6u
 * COMPARATOR AND LOAD
 xdut inp inn out ibcomp en enhb vddl vddh 0 dunlink_comp
 cload out 0 20f
+
+* At ss_cold the Sparse solver lost the operating point of the transient and started inn from
+* 0.25 V, 15 us from settled. KLU finds it.
+.options klu
 
 * for the control section
 .csparam half = {vdd / 2}
@@ -122,6 +128,7 @@ let last_v = $trip_fall_1v / 1000 - 20m
 alterparam vlow = $&low_v
 alterparam vhigh = $&high_v
 alterparam vlast = $&last_v
+alterparam enabled = 0
 reset
 tran 10n 14u 0 2n
 let delay_rise_s = 1

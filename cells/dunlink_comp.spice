@@ -25,7 +25,7 @@ xmdio_1 side_p side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2
 xmdio_2 side_p side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmmir_1 side_n side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmmir_2 side_n side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrgain side_n side_p vss rhigh w=0.5u l=13.6u b=9 $ about 400 kohm (136 um in ten legs), a gain near 6 and a pole near 15 ns
+xrgain side_n side_p vss rhigh w=0.5u l=13.6u b=15 $ about 650 kohm (218 um in 16 legs), a gain near 10 and a pole near 20 ns
 
 * SECOND STAGE
 xmstage_1 dn side_n vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the diode's density at the load's current, so balanced at zero input

@@ -37,9 +37,9 @@ ROW_GAP = 0.6           # from a rail to the first track of the row above
 TIE_PITCH = 1.5
 WELL_TIE_PITCH = 3.0    # the ntap's nBuLay needs 1.5 um between tiles (NBL.b)
 
-# The side spines sit between quiet ones, and the decision nodes away from them
-SPINES = ["side_p", "enhb", "side_n", "en", "tail", "ibias", "dn", "enh", "decide", "outb",
-          "out"]
+# The side spines sit between quiet ones, and an empty pitch on each side of the decision nodes
+SPINES = ["side_p", "enhb", "side_n", "en", "tail", "ibias", None, "dn", None, "enh", None,
+          "decide", None, "outb", "out"]
 SPINE_X = {net: -1.0 - PITCH * k for k, net in enumerate(SPINES)}
 VSS_X = SPINE_X[SPINES[-1]] - 2.0       # left edge of the vss strip
 
@@ -158,27 +158,25 @@ def main():
     devices["ptap"] = ("ptap1", "w=1u,l=1u")
     devices["ntap"] = ("ntap1", "w=1u,l=1u")
     devices["cbias"] = ("cmim", "w=18u,l=18u")
-    devices["rgain"] = ("rhigh", "w=0.5u,l=13.6u,b=9")
+    devices["rgain"] = ("rhigh", "w=0.5u,l=13.6u,b=15")
     cells = draw("comp", devices)
     top = gdstk.Cell(BLOCK)
     spine_points = {}
     y = 0.0
 
     # LOAD ROW
-    # Diode and mirror in ABBA order, the second-stage fingers at both ends
-    stage = ("nload", "vss", "side_n", "dn")
+    # Diode and mirror fingers in ABBA order
     diode = ("nload", "vss", "side_p", "side_p")
     mirror = ("nload", "vss", "side_p", "side_n")
-    load_items = [("dummy", "nload"), stage, diode, mirror, mirror, diode, stage,
-                  ("dummy", "nload")]
+    load_items = [("dummy", "nload"), diode, mirror, mirror, diode, ("dummy", "nload")]
     load_below = ["side_p", None, None, "side_n"]
-    load_above = ["side_n", None, None, "side_p", None, "dn"]
+    load_above = ["side_n", None, None, "side_p"]
     y0 = y + FIRST_BELOW + PITCH * (len(load_below) - 1) + ROW_GAP
     load = Row(top, cells, y0, load_items)
 
     # GAIN RESISTOR
-    # Turned over below the load row, its heads straight under the two gate tracks
-    resistor_x = 15.91
+    # Turned over below the load row, its heads between the gate stubs
+    resistor_x = 13.45
     resistor_y = -1.0
     top.add(gdstk.Reference(cells["rgain"], (resistor_x, resistor_y), rotation=math.pi))
     heads = sorted((pol.bounding_box() for pol in cells["rgain"].polygons
@@ -194,12 +192,15 @@ def main():
     y = load.rail_y + 1.0
 
     # SECOND STAGE, PULLS AND OUTPUT, NMOS
-    n_items = [("dummy", "n05"), ("n05", "vss", "enhb", "tail"), ("n05", "vss", "enhb", "dn"),
-               ("n05", "vss", "enhb", "enh"), ("n1", "vss", "dn", "decide"),
+    # The dn devices sit together at the spine end, to keep dn short.
+    stage = ("nload", "vss", "side_n", "dn")
+    n_items = [("dummy", "nload"), stage, stage, ("dummy", "nload"),
+               ("n05", "vss", "enhb", "dn"), ("n1", "vss", "dn", "decide"),
+               ("n05", "vss", "enhb", "tail"), ("n05", "vss", "enhb", "enh"),
                ("n1", "vss", "en", "mid"), ("n1", "mid", "decide", "outb"),
                ("n1", "vss", "outb", "out"), ("dummy", "n1")]
-    n_below = ["enhb", "dn", "en", "decide", "outb"]
-    n_above = ["tail", "dn", "enh", "decide", "mid", "outb", "out"]
+    n_below = ["side_n", None, "dn", None, "enhb", "en", "decide", None, "outb"]
+    n_above = ["dn", None, "decide", None, "tail", "enh", "mid", "outb", None, "out"]
     y0 = y + ROW_GAP + FIRST_BELOW + PITCH * (len(n_below) - 1)
     nrow = Row(top, cells, y0, n_items)
     nrow.route(n_below, n_above, {"vss"}, spine_points)
@@ -235,19 +236,21 @@ def main():
     y = pair.rail_y + 1.3
 
     # PMOS ROW
-    # Tail and load copies about the bias diode, the hysteresis source and its steering pair,
-    # then the pulls in the vddh well, and the output gates in their own vddl well.
+    # The decision inverter and the steering pair at the spine end, then the tail and load
+    # copies about the bias diode and the hysteresis source, the pulls in the vddh well, and the
+    # output gates in their own vddl well.
     tail = ("punit", "vddh", "ibias", "tail")
-    h_items = [("dummy", "punit"), tail, ("punit", "vddh", "ibias", "ibias"), tail,
-               ("punit", "vddh", "ibias", "dn"), ("dummy", "punit"),
-               ("physt", "vddh", "ibias", "hyst"), ("dummy", "p05"),
+    h_items = [("p1", "vddh", "dn", "decide"), ("dummy", "p05"),
                ("p05", "hyst", "decide", "side_p"), ("p05", "hyst", "dn", "side_n"),
-               ("dummy", "p05"), ("p1", "vddh", "dn", "decide"),
-               ("p05", "vddh", "enh", "ibias"), ("p05", "vddh", "enhb", "enh")]
+               ("dummy", "p05"), ("dummy", "punit"), ("punit", "vddh", "ibias", "dn"), tail,
+               ("punit", "vddh", "ibias", "ibias"), tail, ("dummy", "punit"),
+               ("physt", "vddh", "ibias", "hyst"), ("p05", "vddh", "enh", "ibias"),
+               ("p05", "vddh", "enhb", "enh")]
     l_items = [("p1", "vddl", "decide", "outb"), ("p1", "vddl", "en", "outb"),
                ("pout", "vddl", "outb", "out")]
-    p_below = ["ibias", "decide", "dn", "enh", "enhb", "en", "outb"]
-    p_above = ["side_p", "tail", "ibias", "side_n", "hyst", "dn", "enh", "decide", "outb", "out"]
+    p_below = ["dn", None, "decide", None, "ibias", "enh", "enhb", "en", "outb"]
+    p_above = ["side_p", "hyst", "side_n", None, "dn", None, "decide", None, "tail", "ibias",
+               "enh", "outb", "out"]
     y0 = y + ROW_GAP + FIRST_BELOW + PITCH * (len(p_below) - 1)
     prow = Row(top, cells, y0, h_items + [("gap", WELL_GAP)] + l_items)
     prow.route(p_below, p_above, {"vddh", "vddl"}, spine_points)
