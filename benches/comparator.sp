@@ -10,6 +10,7 @@ dunlink comparator: static hysteresis, trip points, input current and delay thro
 .param vhigh = 0
 .param vlast = 0
 .param enabled = 1
+.param bypass = 1
 
 * SUPPLIES
 vsupl vddl 0 {vdd}
@@ -28,12 +29,17 @@ xdetload3 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.
 xdetload4 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * INPUTS
-* The steps of the transient sit 20 mV past the trip points of the sweeps.
+* The steps of the transient sit 20 mV past the trip points of the sweeps. In the sweeps a 1 ohm
+* bypass shorts each filter resistor, because at a decision the solver once took inn to -1e13 V
+* through the 1.5 Mohm rppd and lost the falling trip. At DC the resistors carry only the input
+* current, which the sense sources read either way.
 vin inp_s 0 dc {vmid} pwl(0 {vmid + vlow} 10u {vmid + vlow} 10.002u {vmid + vhigh} 12u {vmid + vhigh} 12.002u {vmid + vlast})
 xrenv inp_s inp_r 0 rppd w=0.5u l=97.5u b=0
+rbypass_p inp_s inp_r {bypass}
 vsense_p inp_r inp 0
 vref inn_s 0 dc {vmid}
 xrslow inn_s inn_r 0 rppd w=0.5u l=2920u b=0
+rbypass_n inn_s inn_r {bypass}
 vsense_n inn_r inn 0
 xcslow inn 0 cap_cmim w=81.6u l=81.6u
 
@@ -57,8 +63,7 @@ save v(out) i(vsense_p) i(vsense_n)
 set iin = 0
 
 * INPUT CURRENT
-* Read at both ends and at the middle of each sweep. The point where the decision flips is left
-* out, because the solver's residue there read as 0.2 uA on ref in a sweep at tt.
+* Read at both ends and at the middle of each sweep, away from the points where the decision flips.
 let points = 2 * span / step
 let centre_index = floor(points / 2)
 set centre_index = $&centre_index
@@ -129,6 +134,7 @@ alterparam vlow = $&low_v
 alterparam vhigh = $&high_v
 alterparam vlast = $&last_v
 alterparam enabled = 0
+alterparam bypass = 1e15
 reset
 tran 10n 14u 0 2n
 let delay_rise_s = 1

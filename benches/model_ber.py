@@ -35,6 +35,7 @@ NOISE_POINTS = 20                  # a decade
 NOISE_BAND = (1e3, 1e9)            # Hz; below 1 kHz the comparator's flicker noise acts as offset drift
 RESISTOR_CHECK_AT = 100e3
 RESISTOR_TOLERANCE = 0.1
+NOISE_PAST = 2e-3                  # V past the rising trip point
 SPREAD_LIMIT = 0.2                 # V between side_n and side_p, inside the first stage's linear range
 LATCH_LIMIT = 0.1                  # of VDDH, dn from its low rail
 
@@ -308,11 +309,10 @@ crx rx 0 50f
 
 def comparator_noise_deck(common_mode, offset):
     points = f"dec {NOISE_POINTS} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}"
-    # The comparator is linearised at its offset, the middle of its two trip points, in the state
-    # with the output high. There the decision stage is latched, so the loop through the steered
-    # hysteresis current is open, and the first stage is in its linear range about side_p.
+    # The comparator is linearised just past its rising trip point, where the output can only be
+    # high. There the decision stage is latched, so the loop through the steered hysteresis current
+    # is open, and the first stage is in its linear range about side_p.
     return comparator_deck(common_mode, f"""
-.nodeset v(xcomp.dn)=0 v(xcomp.decide)={{vddh}}
 .options sparse
 
 .control
@@ -419,7 +419,7 @@ def noise(common_mode, offset):
 def main():
     steps, tanks, common_mode = envelope_steps()
     hysteresis_trips = sweep_trips(common_mode, "offset_nominal", NOMINAL_STEP)
-    noises = noise(common_mode, sum(hysteresis_trips) / 2)
+    noises = noise(common_mode, hysteresis_trips[0] + NOISE_PAST)
     trips = [sweep_trips(common_mode, f"offset_{seed}", SWEEP_STEP, seed=seed) for seed in SEEDS]
     offset_mean, offset_sigma = offset_statistics(trips)
 

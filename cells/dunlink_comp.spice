@@ -19,16 +19,16 @@ xmin_p side_p inp tail tail sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32
 xmin_n side_n inn tail tail sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * MIRROR LOAD
-* Two 1/2 um fingers a device, as drawn in the common-centroid row. The resistor sets the first
+* Two 2/4 um fingers a device, as drawn in the common-centroid row. The resistor sets the first
 * stage's gain, so side_n swings little and settles fast. It carries no current at a trip point.
-xmdio_1 side_p side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.6 uA/um, VGS 0.74 V, tt
-xmdio_2 side_p side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmmir_1 side_n side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmmir_2 side_n side_p vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdio_1 side_p side_p vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.3 uA/um, VGS near 0.74 V at tt, 16 um2 a device for about 2 mV of offset at the input
+xmdio_2 side_p side_p vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmmir_1 side_n side_p vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmmir_2 side_n side_p vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrgain side_n side_p vss rhigh w=0.5u l=13.6u b=15 $ about 650 kohm (218 um in 16 legs), a gain near 10 and a pole near 20 ns
 
 * SECOND STAGE
-xmstage_1 dn side_n vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the diode's density at the load's current, so balanced at zero input
+xmstage_1 dn side_n vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the diode's W/L at the same current, so balanced at zero input
 xmstage_2 dn side_n vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdec_p decide dn vddh vddh sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdec_n decide dn vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -19,7 +19,8 @@ KINDS = {
     "p05": (0.5, 0.5, True),
     "p1": (1.0, 0.5, True),
     "pout": (2.0, 0.5, True),
-    "nload": (1.0, 2.0, False),
+    "nload": (2.0, 4.0, False),
+    "nstage": (1.0, 2.0, False),
     "n05": (0.5, 0.6, False),
     "n1": (1.0, 0.6, False),
 }
@@ -176,7 +177,7 @@ def main():
 
     # GAIN RESISTOR
     # Turned over below the load row, its heads between the gate stubs
-    resistor_x = 13.45
+    resistor_x = 15.7
     resistor_y = -1.0
     top.add(gdstk.Reference(cells["rgain"], (resistor_x, resistor_y), rotation=math.pi))
     heads = sorted((pol.bounding_box() for pol in cells["rgain"].polygons
@@ -193,8 +194,8 @@ def main():
 
     # SECOND STAGE, PULLS AND OUTPUT, NMOS
     # The dn devices sit together at the spine end, to keep dn short.
-    stage = ("nload", "vss", "side_n", "dn")
-    n_items = [("dummy", "nload"), stage, stage, ("dummy", "nload"),
+    stage = ("nstage", "vss", "side_n", "dn")
+    n_items = [("dummy", "nstage"), stage, stage, ("dummy", "nstage"),
                ("n05", "vss", "enhb", "dn"), ("n1", "vss", "dn", "decide"),
                ("n05", "vss", "enhb", "tail"), ("n05", "vss", "enhb", "enh"),
                ("n1", "vss", "en", "mid"), ("n1", "mid", "decide", "outb"),
