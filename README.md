@@ -34,7 +34,7 @@ The figures below come from run H, `bash .ci/run` on a clean clone of commit e1f
 | enable_time | 1.90 us (ss_cold) | at most 5 us | 3.10 us | receive path extracted |
 | comparator_hysteresis_low (project) | 2.99 mV (tt, mean less three sigma of 30 samples) | at least 4 mV | missed by 1.01 mV | extracted comparator and reference |
 
-The stretch row enable_time_goal (2 us) is met with 1.90 us at ss_cold. The comparator's hysteresis was sized against a comparator bench whose inputs sat at 0.8 V, where the mean less three sigma reads 8.35 mV. At the detector's own common mode of 0.58 V (a 1 V tank), where the bench now runs, the same comparator gives 2.99 mV, so comparator_hysteresis_low stays in `signoff/pending` until the loads are resized inside latency_margin. For the same reason the model_ber bench finds a mismatch sample without static hysteresis at ff_hot, and the stretch row model_ber_goal is not measured there. `doc/failures/comparator-hysteresis-spread.md` records the sizings and the figures at both common modes.
+The stretch row enable_time_goal (2 us) is met with 1.90 us at ss_cold. The comparator's hysteresis was sized against a comparator bench whose inputs sat at 0.8 V, where the mean less three sigma reads 8.35 mV. At the detector's own common mode of 0.58 V (a 1 V tank), where the bench now runs, the same comparator gives 2.99 mV, so comparator_hysteresis_low stays in `signoff/pending` until the loads are resized inside latency_margin. For the same reason the model_ber bench finds a mismatch sample without static hysteresis at ff_hot, and the stretch row model_ber_goal is not measured there. `doc/failures/comparator-hysteresis-spread.md` records the sizings and the figures at both common modes. The comparator has since been rebuilt with a static hysteresis (see the comparator section below), and both rows are met on it.
 
 The crossings of the specification's ranges were run once outside CI, before the receive path was drawn, and are recorded in `doc/crossings.md`.
 
@@ -55,8 +55,10 @@ The bank, the detector, the comparator and the reference are drawn, each by one 
 |---|---|---|---|
 | dunlink_bank | 290.3 x 175.6 um | 50,978 um2 | bank_step 6.54 % (ff_hot), at least 5 % |
 | dunlink_envdet | 100.2 x 160.1 um | 16,042 um2 | envdet_step 57.89 mV (ff_hot), at least 50 mV |
-| dunlink_comp | 80.5 x 64.9 um | 5,225 um2 | comp_hysteresis 6.20 mV (ss_cold), at most 25 mV |
+| dunlink_comp | 60.2 x 86.7 um | 5,218 um2 | comp_hysteresis 9.85 mV (ff_hot), at most 25 mV |
 | dunlink_bias | 78.6 x 23.4 um | 1,842 um2 | bias_settle 0.77 us (ss_cold), at most 5 us |
+
+The comparator was drawn again after run H, and its row is from `signoff run signoff/dunlink_comp.toml -j 1` at commit e02c50d.
 
 ### Bank
 
@@ -74,7 +76,23 @@ Two rows of 1.5/10 um bias and sink units with a dummy at each end are placed at
 
 ![dunlink_comp](doc/comp_layout.png)
 
-The 16/2 um input pair is four fingers a side in ABBA order in its own well, and the 2/6 um diode and 2.06/6 um cross-coupled loads are two fingers each in one common-centroid row, both rows with dummy fingers at their ends. The six tail copies sit in a common-centroid group about the bias diode. The side_p and side_n tracks are kept three pitches apart with quiet nets between them and are wired alike (31 and 33 fF). A 0.49 pF cap_cmim over the PMOS row holds ibias when a decision kicks the tail gates. The planted fault `tests/faults/comp_cross_ratio.patch` widens the cross-coupled loads, and comp_hysteresis catches it at every corner.
+The comparator sets its hysteresis as an input-referred voltage. A 16/2 um PMOS pair on a 2.4 uA tail drives a mirror load with a rhigh gain resistor of about 650 kohm between its drains, so the first stage has a gain near 10 and a pole near 20 ns. A second stage at 1.2 uA and the decision inverter follow it, and the decision steers a 75 nA copy of the bias (a 0.5/8 um PMOS) into one side of the first stage or the other. The trip points then sit at plus and minus that current over the pair's gm, about the offset, so mismatch of the pair and the loads moves both together. The inputs see only hv gates, and the core draws 2.5 uA with the output low and 3.7 uA with it high, beside the 1.2 uA bias input. `doc/failures/comparator-hysteresis-not-static.md` records why the first comparator's hysteresis was not static.
+
+The input pair is four fingers a side in ABBA order in its own well. The diode and mirror loads are two 2/4 um fingers each in ABBA order, and the gain resistor lies turned over below them. The second-stage fingers, the dn pull-down and the decision inverter sit together at the spine end of the NMOS row, and the decision inverter and the steering pair at the spine end of the PMOS row, with an empty pitch on each side of the dn and decide tracks. Every matched row has dummy fingers at its ends. The extracted side_p and side_n carry 25 and 22 fF, and dn 12 fF. A 0.49 pF cap_cmim over the PMOS row holds ibias when a decision kicks the bias gates. The planted fault `tests/faults/comp_hysteresis_current.patch` draws the hysteresis source 0.5/2 um, and comp_hysteresis catches it at every corner (37.6 to 44.5 mV).
+
+The comparator bench takes its trip points from DC sweeps in both directions, at the ref level of a 1 V tank (0.58 V) and of a 3 V tank (1.2 V), with the comparator extracted. These figures come from `signoff sim signoff/dunlink.toml comparator --corner C` (30 mismatch samples at tt, none at the other corners) and, for the block alone, `signoff run signoff/dunlink_comp.toml -j 1`, both at commit e02c50d:
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| static hysteresis at 0.58 V | 9.3 mV | 8.15 mV | 10.95 mV | 4 to 25 mV |
+| static hysteresis at 1.2 V | 9.3 mV | 8.15 mV | 10.95 mV | 4 to 25 mV |
+| rising trip at 0.58 V | 3.1 mV | 2.6 mV | 3.9 mV | |
+| falling trip at 0.58 V | -6.2 mV | -5.5 mV | -7.0 mV | |
+| delay at 20 mV past a trip point | 82 ns | 92 ns | 77 ns | at most 120 ns |
+| DC current into inp or inn | under 0.01 nA | under 0.01 nA | under 0.01 nA | at most 1 nA |
+| comp_hysteresis (block alone, ideal inputs) | 9.05 mV | 8.55 mV | 9.85 mV | at most 25 mV |
+
+Over the 30 samples at tt the hysteresis reads 8.45 to 9.90 mV (mean less three sigma 8.31 mV, against the 4 mV of comparator_hysteresis_low), while the offset has a sigma of 2.0 mV and the largest trip excursion is 10.5 mV.
 
 ### Reference
 
