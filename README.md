@@ -94,6 +94,8 @@ The comparator bench takes its trip points from DC sweeps in both directions, at
 
 Over the 30 samples at tt the hysteresis reads 8.45 to 9.90 mV (mean less three sigma 8.31 mV, against the 4 mV of comparator_hysteresis_low), while the offset has a sigma of 2.0 mV and the largest trip excursion is 10.5 mV.
 
+On the top at the same commit, with this comparator extracted, `signoff sim signoff/dunlink.toml downlink --corner ss_cold --at tank_vpk=1 --samples 0` read a latency of 0.345 us (0.429 us in run H) with no bit errors, the startup bench at ss_cold an enable time of 1.82 us, rx_current 12.95 uA at tt and powerdown_current 2.09 nA at ff_hot.
+
 ### Reference
 
 ![dunlink_bias](doc/bias_layout.png)
