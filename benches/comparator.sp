@@ -21,12 +21,10 @@ vsuph vddh 0 {vddh}
 * operating point converges at every corner, and enables at 1 us.
 ven en_s 0 dc {vdd * enabled} pwl(0 0 1u 0 1.005u {vdd})
 ren en_s en 1k
-xbias en ibdet ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
-* The detector's four gate bias diodes
+xbias en ibdet ibboost ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
+* The detector's gate bias diode that stays on after the pre-charge. ibboost is left open, as the
+* detector leaves it then.
 xdetload1 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xdetload2 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xdetload3 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xdetload4 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * INPUTS
 * The steps of the transient sit 20 mV past the trip points of the sweeps. In the sweeps a 1 ohm

@@ -185,8 +185,8 @@ vsuph vddh 0 {vddh}
 """
 
 RECEIVE_PATH = """
-xbias en ibdet ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
-xenvdet tank_p tank_n env ref ibdet ready enh enhb vddh 0 dunlink_envdet
+xbias en ibdet ibboost ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
+xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb vddh 0 dunlink_envdet
 xcomp env ref rx ibcomp en enhb vddl vddh 0 dunlink_comp
 * wire loads of the top
 cwire_tank_p tank_p 0 100f
@@ -289,11 +289,10 @@ def comparator_deck(common_mode, analysis, offset=0.0):
 {SUPPLIES}
 ven en_s 0 {{vdd}}
 ren en_s en 1k
-xbias en ibdet ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
+xbias en ibdet ibboost ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
+* The detector's gate bias diode that stays on after the pre-charge. ibboost is left open, as the
+* detector leaves it then.
 xdetload1 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xdetload2 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xdetload3 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xdetload4 ibdet ibdet 0 0 sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * INPUTS
 vin inp_s 0 dc {{vcm + offset}} ac 1
