@@ -2,15 +2,22 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/dunlink.toml
 BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/dunlink_*.py))
+LAYOUTS := $(BLOCKS:%=layout-%)
+RULES := $(BLOCKS:%=rules-%)
 
-.PHONY: all sim test unit signoff gmid stimulus link clean rules layout layout-png crossings \
-	sweep-depth sweep-ber datasheet
+.PHONY: all sim install test unit signoff gmid stimulus link clean rules layout layout-png crossings \
+	sweep-depth sweep-ber datasheet $(LAYOUTS) $(RULES)
 
 all: unit
 
-# Main job: the whole exchange at the typical corner
-sim: stimulus
+# Main job: the whole exchange at the typical corner. A fresh clone holds no GDS, and the bench
+# simulates the drawn blocks extracted, so the layouts are built first.
+sim: install stimulus
+	$(MAKE) --no-print-directory layout
 	signoff sim $(CONFIG) system --corner tt
+
+install:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # Whole of CI
 test:
@@ -34,18 +41,23 @@ link:
 	$(PYTHON) tools/link.py
 
 # Own LU.b and wide-metal spacing, and the kit's antenna deck, on every drawn block
-rules:
-	@status=0; for block in $(BLOCKS); do \
-	  $(PYTHON_EXE) layout/rules.py build/gds/$$block.gds $$block || status=1; \
-	  $(PYTHON_EXE) layout/antenna.py build/gds/$$block.gds $$block || status=1; \
-	done; exit $$status
+# (make -j runs the blocks at once, BLOCKS=dunlink_bank names one)
+rules: $(RULES)
+
+$(RULES): rules-%:
+	@status=0; \
+	$(PYTHON_EXE) layout/rules.py build/gds/$*.gds $* || status=1; \
+	$(PYTHON_EXE) layout/antenna.py build/gds/$*.gds $* || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
 
-# Drawn blocks; the PNGs need KLayout's Python ($PYTHON_EXE)
-layout:
-	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
+# Drawn blocks, one process a block under make -j; the PNGs need KLayout's Python ($PYTHON_EXE)
+layout: $(LAYOUTS)
+
+$(LAYOUTS): layout-%:
+	@$(PYTHON) layout/$*.py
 
 layout-png: layout
 	@for block in $(BLOCKS); do \
