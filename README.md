@@ -93,6 +93,8 @@ make sim     # main job: the whole exchange (downlink word, then uplink word) at
 make test    # the whole of CI: installs, rebuilds the generated files, signs off and runs the unit tests
 ```
 
+`make sim` installs the Python packages of `requirements.txt`, builds the drawn blocks' GDS and then runs the system bench at tt, because the bench simulates the drawn blocks extracted and a fresh clone holds no GDS. On a fresh clone of commit 8f6a337 with an empty HOME it took 10.4 minutes (10.1 CPU-minutes), on a machine that other simulations shared. The layouts are built one after another, and `make -j sim` builds them at once.
+
 `make test` runs `bash .ci/run`, which builds and measures every drawn block and runs every configuration in `signoff/` that is not a limits file. Run H took 40.5 minutes on 8 cores and 160 CPU-minutes (user time), with nothing else on the machine. That misses the aim of 30 minutes and about 120 CPU-minutes, so ci_time stays in `signoff/pending`. On 2 cores it would take about 85 minutes, inside CI's 120. Most of it is the 19 downlink runs of 137 us, the three system runs and the startup runs, which now hold the extracted receive path as well as the extracted bank. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink and system benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
 
 The project needs:
