@@ -37,15 +37,25 @@ xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
 crx rx 0 50f
 
 .options method=trap
-.tran 1n {tstop} 0 5n
+.tran 5n {tstop}
 
 .csparam tstart = {tstart}
 .csparam tstop = {tstop}
 .csparam toff = {toff}
+.csparam tquiet = {tcarrier + 3u}
 
 .control
+* STEP BOUNDS
+* The 5 ns bound of tstep holds while the part runs and the carrier falls. From 2 us after the
+* carrier is gone, nostepsizelimit leaves the step to the truncation error, since only averages of
+* leakage follow. resume reads the variable again, and it moved idd_na by 0.03 nA at tt and 0.01 nA
+* at ff_hot. The stop must be the first breakpoint, because delete names it by number.
+stop when time > $&tquiet
 save i(vsupl) i(vsuph) v(rx) v(xdut.ready) v(xdut.g3)
 run
+delete 1
+set nostepsizelimit
+resume
 meas tran ready_on max v(xdut.ready) from=0 to=$&toff
 meas tran gate_on max v(xdut.g3) from=0 to=$&toff
 meas tran iddl_avg avg i(vsupl) from=$&tstart to=$&tstop
