@@ -31,6 +31,7 @@ def test_values_keep_the_corner_and_every_sample():
     assert values["uplink_step"]["ff_hot"] == [6.5]
     assert values["downlink_decode"]["tt"] == [0.0, 0.0]
     assert "model_depth" not in values
+    assert values["comparator_hysteresis_low"]["tt"] == [8.2]
 
 
 def test_garbled_value_fails():

@@ -109,7 +109,8 @@ def read_values(path):
                 number = float(record["value"])
             except ValueError:
                 raise SystemExit(f"{path}: {record['row']} at {record['where']} reads {record['value']!r}")
-            corner = record["where"].split()[0]
+            # A statistic over samples reads "tt, 3sigma of 30 samples"
+            corner = record["where"].split()[0].rstrip(",")
             values.setdefault(record["row"], {}).setdefault(corner, []).append(number)
     return values
 
