@@ -19,24 +19,27 @@ Every block is a hand-written SPICE subcircuit in `cells/`, sized from the gm/ID
 
 ## Results
 
-The figures below come from run H, `bash .ci/run` on a clean clone of commit e1fa5f0 with an empty HOME and nothing else running. Every locked row is met at tt, ss_cold and ff_hot, and the four block configurations end SIGNOFF PASS. `signoff/dunlink.toml` ends SIGNOFF OPEN, because the project row comparator_hysteresis_low is missed and stands in `signoff/pending` (see below). The full table, with each row's figure at each corner, its margin and the netlists it comes from, is in `doc/datasheet.md`, together with the main curves, the pins, the frame timing and the devices chosen. In run H the benches of the top held the extracted bank, detector, comparator and reference, and the drivers as schematics (signoff labels such a mixed deck "on the schematic"). The drivers have been drawn since (see the driver below). The smallest margins are these:
+The figures below come from run I, `bash .ci/run` on a clean clone of commit aead2d1 with an empty HOME and nothing else running. `signoff/dunlink.toml` and all five block configurations end SIGNOFF PASS, every bench of the top holds all five blocks extracted, and every planted fault is caught. The full table, with each row's figure at each corner, its margin and the netlists it comes from, is in `doc/datasheet.md`, together with the main curves, the pins, the frame timing and the devices chosen. The smallest margins are these:
 
 | row | worst figure (corner) | limit | margin | netlists |
 |---|---|---|---|---|
-| envelope_step_margin (project) | 55.86 mV (ff_hot, 1 V tank) | at least 55 mV | 0.86 mV | receive path extracted |
-| envelope_step | 55.86 mV (ff_hot, 1 V tank) | at least 50 mV | 5.86 mV | receive path extracted |
-| envdet_step (detector alone) | 57.89 mV (ff_hot) | at least 50 mV | 7.89 mV | extracted detector |
-| latency_margin (project) | 0.429 us (ss_cold, 1 V tank) | at most 0.45 us | 0.021 us | receive path extracted |
-| open_drain_low_uplink | -0.222 V (ff_hot) | at least -0.3 V | 0.078 V | extracted bank |
-| uplink_step | 6.50 % (ff_hot) | at least 5 % | 1.50 % | extracted bank |
-| main_step | 6.66 % (ff_hot) | at least 5 % | 1.66 % | all but the drivers extracted |
-| rx_current | 32.5 uA (tt) | at most 40 uA | 7.5 uA | all but the drivers extracted |
-| enable_time | 1.90 us (ss_cold) | at most 5 us | 3.10 us | receive path extracted |
-| comparator_hysteresis_low (project) | 2.99 mV (tt, mean less three sigma of 30 samples) | at least 4 mV | missed by 1.01 mV | extracted comparator and reference |
+| rx_current_margin (project) | 9.67 uA (tt) | at most 10 uA | 0.33 uA | all five blocks extracted |
+| envelope_step_margin (project) | 55.85 mV (ff_hot, 1 V tank) | at least 55 mV | 0.85 mV | all five blocks extracted |
+| envelope_step | 55.85 mV (ff_hot, 1 V tank) | at least 50 mV | 5.85 mV | all five blocks extracted |
+| envdet_step (detector alone) | 57.96 mV (ff_hot) | at least 50 mV | 7.96 mV | extracted detector |
+| open_drain_low_uplink (project) | -0.221 V (ff_hot) | at least -0.3 V | 0.079 V | all five blocks extracted |
+| latency_margin (project) | 0.343 us (ss_cold, 1 V tank) | at most 0.45 us | 0.107 us | all five blocks extracted |
+| uplink_step | 6.50 % (ff_hot) | at least 5 % | 1.50 % | all five blocks extracted |
+| main_step | 6.66 % (ff_hot) | at least 5 % | 1.66 % | all five blocks extracted |
+| lsdrv_rise (driver alone) | 452 ns (ss_cold) | at most 500 ns | 48 ns | extracted driver |
+| comparator_hysteresis_static (project) | 8.15 mV (ss_cold, 1 V tank level) | 4 to 25 mV | 4.15 mV | extracted comparator and reference |
+| comparator_hysteresis_low (project) | 8.22 mV (tt, mean less three sigma of 30 samples) | at least 4 mV | 4.22 mV | extracted comparator and reference |
+| comparator_delay (project) | 92.2 ns (ss_cold) | at most 120 ns | 27.8 ns | extracted comparator and reference |
+| enable_time | 1.94 us (ss_cold) | at most 5 us | 3.06 us | extracted receive path |
 
-The stretch row enable_time_goal (2 us) is met with 1.90 us at ss_cold. The comparator's hysteresis was sized against a comparator bench whose inputs sat at 0.8 V, where the mean less three sigma reads 8.35 mV. At the detector's own common mode of 0.58 V (a 1 V tank), where the bench now runs, the same comparator gives 2.99 mV, so comparator_hysteresis_low stays in `signoff/pending` until the loads are resized inside latency_margin. For the same reason the model_ber bench finds a mismatch sample without static hysteresis at ff_hot, and the stretch row model_ber_goal is not measured there. `doc/failures/comparator-hysteresis-spread.md` records the sizings and the figures at both common modes. The comparator has since been rebuilt with a static hysteresis (see the comparator section below), and both rows are met on it.
+The comparator's hysteresis is now static: its trip points come from DC sweeps in both directions, and it reads 8.15 to 10.95 mV over the corners at the ref levels of both a 1 V and a 3 V tank, with the rising trip 2.6 to 3.9 mV above zero. The DC current into its inputs is at most 7 pA (ff_hot). The receive path draws 9.67 uA at tt, of which the rx bench gives 3.27 uA to the reference, 1.09 uA to the detector, 5.31 uA to the comparator and 2 nA to the drivers, against 32.5 uA in run H. The stretch rows are met: enable_time_goal (2 us) with 1.94 us at ss_cold, and model_ber_goal, now measured at every corner, with a bit-error estimate below 1e-450.
 
-The crossings of the specification's ranges were run once outside CI, before the receive path was drawn, and are recorded in `doc/crossings.md`.
+The crossings of the specification's ranges were run once outside CI, before the receive path was drawn, and the comparator bench was run there again after the comparator was rebuilt. Both are recorded in `doc/crossings.md`.
 
 ## The model
 
@@ -51,15 +54,13 @@ The crossings of the specification's ranges were run once outside CI, before the
 
 The bank, the four bit drivers, the detector, the comparator and the reference are drawn, each block by one short gdstk script in `layout/` from the kit's PCells (`layout/devices.py`, `layout/pcell.py`). `make layout` builds them into `build/gds/` (no GDS is committed), `make layout-png` remakes the pictures below, and `make rules` runs the project's own measurement of LU.b and of the wide-metal spacing rule (`layout/rules.py`) and the kit's antenna deck (`layout/antenna.py`) on each. Every bench of `signoff/dunlink.toml` that holds a drawn block simulates it extracted with its wiring capacitance, and each block also has a configuration of its own with one row on the block alone and a planted fault that changes its layout and schematic alike.
 
-| block | size | area | own row, worst figure in run H |
+| block | size | area | own row, worst figure in run I |
 |---|---|---|---|
 | dunlink_bank | 290.3 x 175.6 um | 50,978 um2 | bank_step 6.54 % (ff_hot), at least 5 % |
-| dunlink_lsdrv (one a bit) | 60.4 x 53.7 um | 3,243 um2 | lsdrv_rise 452.0 ns (ss_cold), at most 500 ns, not in run H (see the driver below) |
-| dunlink_envdet | 100.2 x 160.1 um | 16,042 um2 | envdet_step 57.89 mV (ff_hot), at least 50 mV |
-| dunlink_comp | 60.2 x 86.7 um | 5,218 um2 | comp_hysteresis 9.85 mV (ff_hot), at most 25 mV |
+| dunlink_lsdrv (one a bit) | 60.4 x 53.7 um | 3,243 um2 | lsdrv_rise 452 ns (ss_cold), at most 500 ns |
+| dunlink_envdet | 100.2 x 162.1 um | 16,242 um2 | envdet_step 57.96 mV (ff_hot), at least 50 mV |
+| dunlink_comp | 60.2 x 86.7 um | 5,219 um2 | comp_hysteresis 9.85 mV (ff_hot), at most 25 mV |
 | dunlink_bias | 78.6 x 23.4 um | 1,842 um2 | bias_settle 0.77 us (ss_cold), at most 5 us |
-
-The comparator was drawn again after run H, and its row is from `signoff run signoff/dunlink_comp.toml -j 1` at commit e02c50d.
 
 ### Bank
 
@@ -90,34 +91,13 @@ The bench `benches/lsdrv.sp` drives the drawn driver with the bit-3 line cap and
 | ss_cold | 410.1 ns | 452.0 ns | 1296 ns |
 | ff_hot | 60.7 ns | 73.6 ns | 620 ns |
 
-The extracted and fault figures come from `signoff run signoff/dunlink_lsdrv.toml -j 2` at commit 7ac7da0 (SIGNOFF PASS), and the schematic figures from `signoff sim signoff/dunlink_lsdrv.toml lsdrv --corner C --schematic -j 1` at commit a645255, which holds the same driver.
-
-With all five blocks extracted in `signoff/dunlink.toml`, we ran the uplink bench at each corner and the model, supply, rx, powerdown and system benches at tt, one run at a time with `signoff sim signoff/dunlink.toml BENCH --corner C -j 1` at commit 63c90bf (the uplink at tt at bb59c53, which differs only in a comment and the picture, rx and powerdown at 15c7f46 and system at 72a0c52, which differ from it only in documents, a unit test and a layout script change that draws the same driver). Every row they feed is met:
-
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| uplink_step | at least 5 % | 7.72 % | 9.10 % | 6.50 % |
-| link_efficiency | at least 65 % | 86.98 % | 87.04 % | 86.86 % |
-| off_drain_peak | at most 3.3 V | 2.868 V | 2.891 V | 2.842 V |
-| hv_gate_uplink | at most 3.6 V | 2.707 V | 2.634 V | 2.923 V |
-| open_drain_low_uplink | at least -0.3 V | -0.198 V | -0.190 V | -0.221 V |
-| model_depth | at most 1 | 0.180 | not run | not run |
-| supply_gates_low, worst of 5 samples | at most 0.3 V | 0.101 V | not run | not run |
-| supply_bias_off, worst of 5 samples | at most 1 uA | 0.028 uA | not run | not run |
-| rx_current | at most 40 uA | 32.48 uA | not run | not run |
-| powerdown_current (85 C, 1.32 V, 3.6 V) | at most 100 nA | 1.91 nA | not run | not run |
-| main_step | at least 5 % | 7.88 % | not run | not run |
-| main_function (bit errors) | at most 0 | 0 | not run | not run |
-| hv_gate_system | at most 3.6 V | 2.651 V | not run | not run |
-| open_drain_low_system | at least -0.3 V | -0.137 V | not run | not run |
-
-The downlink bench, which also holds the drivers, and the system bench at ss_cold and ff_hot have not been run with the drawn drivers yet.
+The extracted and fault figures are those of run I (the fault copy's worst is 1296 ns at ss_cold), and the schematic figures come from `signoff sim signoff/dunlink_lsdrv.toml lsdrv --corner C --schematic -j 1` at commit a645255, which holds the same driver. At ss_cold the rail sits at 2.30 V before the edge and sags to about 1.96 V while the line charges, so half the rail is crossed near the end of the fast diode rise and the row keeps 48 ns of its 500 ns.
 
 ### Detector
 
 ![dunlink_envdet](doc/envdet_layout.png)
 
-Two rows of 1.5/10 um bias and sink units with a dummy at each end are placed at the bottom, then the switch row, the PMOS row and the follower row. The follower row is drawn once for tank_p and reflected about the vertical axis for tank_n, with the coupling caps, ground caps and bias resistors of the dividers, so both tank nodes and both gates see the same load. The extracted gate_p and gate_n carry 8.2 fF of wiring each, and tank_p and tank_n 6.4 fF. The hold, filter and reference caps form one array of 25 cap_cmim units of 0.5 pF (2 on hold, 3 on env, 20 on ref) whose Metal5 plates are one vss sheet, with the bent rppd resistors under it. The boost followers' gates leave the dividers once the pre-charge ends and are then tied to hold, which restored the envelope step (design review R19). The planted fault `tests/faults/envdet_divider.patch` draws the divider ground caps at the coupling cap's 0.35 pF, and envdet_step catches it at every corner.
+Two rows of 1.5/10 um bias and sink units with a dummy at each end are placed at the bottom, then the switch row, the PMOS row and the follower row. The follower row is drawn once for tank_p and reflected about the vertical axis for tank_n, with the coupling caps, ground caps and bias resistors of the dividers, so both tank nodes and both gates see the same load. The extracted gate_p and gate_n carry 8.2 fF of wiring each, and tank_p and tank_n 6.4 fF. The hold, filter and reference caps form one array of 25 cap_cmim units of 0.5 pF (2 on hold, 3 on env, 20 on ref) whose Metal5 plates are one vss sheet, with the bent rppd resistors under it. The boost followers' gates leave the dividers once the pre-charge ends and are then tied to hold, which restored the envelope step (design review R19). Three of the four 1.5/10 um gate-bias units have their drains on a switch, and their mirror copies in the reference come in on a port of their own (ibboost) through a second switch, so both open when the pre-charge ends and one unit at 1 uA holds the same gate bias voltage. That saves 3 uA of receive current (design review R32). The planted fault `tests/faults/envdet_divider.patch` draws the divider ground caps at the coupling cap's 0.35 pF, and envdet_step catches it at every corner.
 
 ### Comparator
 
@@ -127,27 +107,25 @@ The comparator sets its hysteresis as an input-referred voltage. A 16/2 um PMOS 
 
 The input pair is four fingers a side in ABBA order in its own well. The diode and mirror loads are two 2/4 um fingers each in ABBA order, and the gain resistor lies turned over below them. The second-stage fingers, the dn pull-down and the decision inverter sit together at the spine end of the NMOS row, and the decision inverter and the steering pair at the spine end of the PMOS row, with an empty pitch on each side of the dn and decide tracks. Every matched row has dummy fingers at its ends. The extracted side_p and side_n carry 25 and 22 fF, and dn 12 fF. A 0.49 pF cap_cmim over the PMOS row holds ibias when a decision kicks the bias gates. The planted fault `tests/faults/comp_hysteresis_current.patch` draws the hysteresis source 0.5/2 um, and comp_hysteresis catches it at every corner (37.6 to 44.5 mV).
 
-The comparator bench takes its trip points from DC sweeps in both directions, at the ref level of a 1 V tank (0.58 V) and of a 3 V tank (1.2 V), with the comparator extracted. These figures come from `signoff sim signoff/dunlink.toml comparator --corner C` (30 mismatch samples at tt, none at the other corners) and, for the block alone, `signoff run signoff/dunlink_comp.toml -j 1`, both at commit e02c50d:
+The comparator bench takes its trip points from DC sweeps in both directions, at the ref level of a 1 V tank (0.58 V) and of a 3 V tank (1.2 V), with the comparator and the reference extracted. In run I it read:
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| static hysteresis at 0.58 V | 9.3 mV | 8.15 mV | 10.95 mV | 4 to 25 mV |
-| static hysteresis at 1.2 V | 9.3 mV | 8.15 mV | 10.95 mV | 4 to 25 mV |
-| rising trip at 0.58 V | 3.1 mV | 2.6 mV | 3.9 mV | |
-| falling trip at 0.58 V | -6.2 mV | -5.5 mV | -7.0 mV | |
+| static hysteresis at 0.58 V | 9.30 mV | 8.15 mV | 10.95 mV | 4 to 25 mV |
+| static hysteresis at 1.2 V | 9.30 mV | 8.15 mV | 10.95 mV | 4 to 25 mV |
+| rising trip at 0.58 V | 3.13 mV | 2.63 mV | 3.93 mV | |
+| falling trip at 0.58 V | -6.18 mV | -5.53 mV | -7.03 mV | |
 | delay at 20 mV past a trip point | 82 ns | 92 ns | 77 ns | at most 120 ns |
-| DC current into inp or inn | under 0.01 nA | under 0.01 nA | under 0.01 nA | at most 1 nA |
+| DC current into inp or inn | 5 fA | 4 fA | 7 pA | at most 1 nA |
 | comp_hysteresis (block alone, ideal inputs) | 9.05 mV | 8.55 mV | 9.85 mV | at most 25 mV |
 
-Over the 30 samples at tt the hysteresis reads 8.45 to 9.90 mV (mean less three sigma 8.31 mV, against the 4 mV of comparator_hysteresis_low), while the offset has a sigma of 2.0 mV and the largest trip excursion is 10.5 mV.
-
-On the top at the same commit, with this comparator extracted, `signoff sim signoff/dunlink.toml downlink --corner ss_cold --at tank_vpk=1 --samples 0` read a latency of 0.345 us (0.429 us in run H) with no bit errors, the startup bench at ss_cold an enable time of 1.82 us, rx_current 12.95 uA at tt and powerdown_current 2.09 nA at ff_hot.
+Over the 30 samples at tt the hysteresis less three sigma is 8.22 mV, against the 4 mV of comparator_hysteresis_low, and the largest trip excursion is 9.9 mV. Each decision kicks ref through the input capacitance, and the downlink bench prints ref's largest step at a decision apart from the hysteresis (ref_kick_mv, 0.14 to 0.82 mV over the corners and amplitudes of run I). With this comparator the receiver's latency fell from 0.429 us in run H to 0.343 us at ss_cold and a 1 V tank.
 
 ### Reference
 
 ![dunlink_bias](doc/bias_layout.png)
 
-The 1:4 pair of the beta multiplier is one common-centroid row (xm2a xm2b xncomp_a xm1 xncomp_b xm2c xm2d) with dummies at both ends, and the detector's mirror copies sit on both sides of the loop's PMOS pair. The 150 um rppd source resistor is bent into two strips under the substrate rail. A 0.1 pF cap_cmim holds the start-up node kick low while VDDH ramps (see the note on the reference left at zero current by a slow ramp). lpo and lpi stay separate ports, so that the refloop bench can break the loop. The planted fault `tests/faults/bias_startup_open.patch` leaves the start-up injector's drain on a net of its own, and reference_startup and bias_settle catch it at every corner.
+The 1:4 pair of the beta multiplier is one common-centroid row (xm2a xm2b xncomp_a xm1 xncomp_b xm2c xm2d) with dummies at both ends, and the detector's mirror copies sit on both sides of the loop's PMOS pair, the one that stays on (ibdet) beside xp1 and the three of the pre-charge (ibboost) around it. The 150 um rppd source resistor is bent into two strips under the substrate rail. A 0.1 pF cap_cmim holds the start-up node kick low while VDDH ramps (see the note on the reference left at zero current by a slow ramp). lpo and lpi stay separate ports, so that the refloop bench can break the loop. The planted fault `tests/faults/bias_startup_open.patch` leaves the start-up injector's drain on a net of its own, and reference_startup and bias_settle catch it at every corner.
 
 ### Tank capacitor
 
@@ -162,7 +140,7 @@ make test    # the whole of CI: installs, rebuilds the generated files, signs of
 
 `make sim` installs the Python packages of `requirements.txt`, builds the drawn blocks' GDS and then runs the system bench at tt, because the bench simulates the drawn blocks extracted and a fresh clone holds no GDS. On a fresh clone of commit 8f6a337 with an empty HOME it took 10.4 minutes (10.1 CPU-minutes), on a machine that other simulations shared. The layouts are built one after another, and `make -j sim` builds them at once.
 
-`make test` runs `bash .ci/run`, which builds and measures every drawn block and runs every configuration in `signoff/` that is not a limits file. Run H took 40.5 minutes on 8 cores and 160 CPU-minutes (user time), with nothing else on the machine. That misses the aim of 30 minutes and about 120 CPU-minutes, so ci_time stays in `signoff/pending`. On 2 cores it would take about 85 minutes, inside CI's 120. Most of it is the 19 downlink runs of 137 us, the three system runs and the startup runs, which now hold the extracted receive path as well as the extracted bank. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink and system benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
+`make test` runs `bash .ci/run`, which builds the drawn blocks and runs the rule checks on them side by side, then signs off every configuration in `signoff/` that is not a limits file at the same time (the top on all cores but one, each block configuration on one), prints each log whole in a fixed order, and runs the unit tests. Each planted fault rebuilds only the block its patch touches. Run I took 28.8 minutes on 8 cores and 167 CPU-minutes (user time, 10,023 s, and 113 s of system time), with nothing else on the machine. That meets the 30 minutes and misses the 120 CPU-minutes, so ci_time stays in `signoff/pending`. On 2 cores it would take about 90 minutes, inside CI's 120. The 19 downlink runs of 137 us take about 63 CPU-minutes, the startup bench 25 and the system bench 24. The system bench keeps its 1 ns bound only from 4 us before the uplink word, and the powerdown bench leaves the step to the truncation error once the carrier is gone; `doc/ci-time.md` shows that neither change moved a figure by more than a tenth of its margin. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink and system benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
 
 The project needs:
 

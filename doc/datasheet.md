@@ -2,7 +2,7 @@
 
 dunlink is the uplink load modulator and downlink ASK receiver of an implanted neural recorder, placed beside the power-receiver PMIC on IHP SG13G2. For the uplink, a 4-bit split-half cap_cmim bank detunes the 13.56 MHz secondary tank, so the reader sees a step of at least 5% in its coil current while the link keeps at least 65% efficiency. For the downlink, a source-follower envelope detector and a hysteretic comparator slice the reader's 20% ASK at 250 kb/s into rx_data.
 
-Every block is transistors on the kit's hv devices, and the bank, the detector, the comparator and the reference are drawn and extracted. The bit drivers are schematics. Unless a figure names another source, it comes from run H, `bash .ci/run` on a clean clone of commit e1fa5f0 with an empty HOME. Figures come from signoff runs at three corners (tt at 1.2 V, 3.3 V and 27 C, ss_cold at 1.08 V, 3.0 V and -20 C, ff_hot at 1.32 V, 3.6 V and 85 C), from the Python model, and from sweeps outside CI.
+Every block is transistors on the kit's hv devices, and all five blocks are drawn and extracted. Unless a figure names another source, it comes from run I, `bash .ci/run` on a clean clone of commit aead2d1 with an empty HOME and nothing else running. Figures come from signoff runs at three corners (tt at 1.2 V, 3.3 V and 27 C, ss_cold at 1.08 V, 3.0 V and -20 C, ff_hot at 1.32 V, 3.6 V and 85 C), from the Python model, and from sweeps outside CI.
 
 ## Block diagram
 
@@ -22,12 +22,12 @@ Every block is transistors on the kit's hv devices, and the bank, the detector, 
 | block | contents |
 |---|---|
 | dunlink_bank | 15 units a half, each a 0.6 pF cap_cmim in series with a grounded hv NMOS, binary weighted 1, 2, 4, 8 |
-| dunlink_lsdrv | one a bit: en AND data AND code on VDDL, a latching level shifter and a two-stage driver on a rail one threshold below VDDH, and a gate edge network |
-| dunlink_envdet | capacitively coupled hv source followers into a 1 pF hold, a 50 kohm and 1.5 pF filter to env, and ref averaged from env through 1.5 Mohm |
-| dunlink_comp | hv PMOS input pair on a 14.4 uA tail, diode and cross-coupled loads at a 1.03 ratio for hysteresis, VDDL output stage |
+| dunlink_lsdrv | one a bit: en AND data AND code on VDDL, a latching level shifter and a two-stage driver on a rail one threshold below VDDH, and a gate edge network; each bit's line cap sits beside it in the top |
+| dunlink_envdet | capacitively coupled hv source followers into a 1 pF hold, a 50 kohm and 1.5 pF filter to env, and ref averaged from env through 1.5 Mohm; boost followers, sinks and three of the four gate-bias units on only during the pre-charge |
+| dunlink_comp | hv PMOS input pair on a 2.4 uA tail into a mirror load with a 650 kohm gain resistor, a second stage and a decision inverter that steers 75 nA into one side of the pair for hysteresis, VDDL output stage |
 | dunlink_bias | hv beta multiplier with an rppd resistor, start-up with a hold cap, enable shifter and a local ready timer |
 
-The whole receive path draws 32.5 uA at tt, most of it in the comparator's tail and second stage.
+The whole receive path draws 9.67 uA at tt with a 2 V carrier: 3.27 uA in the reference (with the detector's 1 uA gate bias copy), 1.09 uA in the detector, 5.31 uA in the comparator (its 1.2 uA bias input included) and 2 nA in the four drivers.
 
 ## Pins and supplies
 
@@ -49,19 +49,19 @@ rx_data is not valid while data toggles, because the receiver then slices the ta
 | event | time |
 |---|---|
 | en to ready (inside the block) | 1.9 us (ff_hot) to 3.3 us (ss_cold) |
-| en to reference within 2% and the comparator resolving 50 mV | 2.23 us at worst (ss_cold, both supplies high) |
+| en to reference within 2% and the comparator resolving 50 mV | 2.34 us at worst (ss_cold, both supplies high) |
 | idle carrier after en | 10 us |
 | preamble | 14 zeros, 56 us, which settle ref |
 | start bit | one 1, 4 us |
 | word | 16 bits, MSB first, 64 us |
-| decoder latency from the tank envelope's edge | 0.43 us at worst (ss_cold, 1 V), of 0.5 us allowed |
+| decoder latency from the tank envelope's edge | 0.34 us at worst (ss_cold, 1 V), of 0.5 us allowed |
 
 Manchester coding follows IEEE 802.3 (a 1 rises at mid-bit) in both directions at 250 kb/s. On the downlink, the low half-bit carries 0.8 of the full carrier. On the uplink, data carries the coded word and a 1 on data closes the units that code selects, so the reader sees its coil current step with every level of data. The decoder (`benches/manchester.py`) aligns on the start bit from rx_data alone, as the first rising edge after a whole-bit low that ends a run of preamble half-bits. It reads each half-bit at its middle, and a bit is an error unless both halves match it. A start-bit edge more than 0.5 us behind the tank envelope's own edge fails the whole word.
 
 ## Devices and supplies
 
-- **hv devices throughout.** Every transistor is sg13_hv_nmos or sg13_hv_pmos, the VDDL gating and shifter inputs included. At 1.08 V they switch with about 0.3 V of overdrive, and they leak about a hundred times less than lv devices at 85 C, so power-down reads 2.3 nA at 85 C and the top of both supplies.
-- **VDDH above the gate rating.** The kit rates the hv gate at 3.3 V at 27 C, from L = 0.6 um for the NMOS and 0.5 um for the PMOS, while VDDH reaches 3.6 V. The drivers therefore run from a rail one threshold below VDDH, which is also the level that the switch gates approach on their 1 us tail. The uplink bench prints gate_high_v, the lowest gate voltage of the code-8 switches while the step is read, and gate_end_v at the end of that window: 1.80 and 2.20 V at tt, 1.35 and 1.76 V at ss_cold, and 2.30 and 2.65 V at ff_hot. The gates are still rising through the window, so the step is read at a higher Ron than the rail level would give. A closed switch keeps its gate-drain voltage inside the rating while its drain swings below ground. Every bench that switches the bank reads the largest gate-source and gate-drain voltage of every hv device, and the worst is 2.91 V (ff_hot).
+- **hv devices throughout.** Every transistor is sg13_hv_nmos or sg13_hv_pmos, the VDDL gating and shifter inputs included. At 1.08 V they switch with about 0.3 V of overdrive, and they leak about a hundred times less than lv devices at 85 C, so power-down reads 2.2 nA at 85 C and the top of both supplies.
+- **VDDH above the gate rating.** The kit rates the hv gate at 3.3 V at 27 C, from L = 0.6 um for the NMOS and 0.5 um for the PMOS, while VDDH reaches 3.6 V. The drivers therefore run from a rail one threshold below VDDH, which is also the level that the switch gates approach on their 1 us tail. The uplink bench prints gate_high_v, the lowest gate voltage of the code-8 switches while the step is read, and gate_end_v at the end of that window: 1.78 and 2.19 V at tt, 1.33 and 1.74 V at ss_cold, and 2.27 and 2.64 V at ff_hot. The gates are still rising through the window, so the step is read at a higher Ron than the rail level would give. A closed switch keeps its gate-drain voltage inside the rating while its drain swings below ground. Every bench that switches the bank reads the largest gate-source and gate-drain voltage of every hv device, and the worst is 2.92 V (ff_hot).
 - **Open switches.** An open drain swings with its tank node through the unit cap, about the charge left when the switch opened. The gate edge network holds each opening switch in the channel for about 1 us, so the drain clamps near ground while the tank recovers. An open drain then peaks at 2.89 V (ss_cold), under the 3.3 V rating, and never falls below -0.22 V (ff_hot), so no drain junction injects into the substrate.
 - **Switch size.** Each switch is 6 um wide in two fingers at L = 0.6 um, sized for 425 ohm at 2.05 V of gate, the rail level at ss_cold when the drivers were sized. The model bench reads 384 ohm closed at tt. Against the 19.4 kohm of the 0.606 pF unit at 13.56 MHz that keeps a closed unit's Q near 50. In the model at k = 0.17, with the unit that the model bench read at tt, the closed switches cost 0.7 points of efficiency at code 8 and 1.2 at code 15 against ideal switches, and none at code 0. The open switch adds 8.5 fF from drain to ground, so an open unit is 8.4 fF across its node, and code 0 hardly loads the tank. A wider switch would lower Ron further but add to the gate line, which the edge network must slow.
 - **cap_cmim** is used for the bank units, the detector's coupling dividers, the hold and filter caps, the driver rail decaps and the gate line caps. It has the best matching and the lowest parasitic to substrate of the kit's capacitors, and the bank's step rests on its ratio.
@@ -122,6 +122,19 @@ Figures of run I, bash .ci/run on a clean clone of commit aead2d1 with an empty 
 | lsdrv_rise | ≤ 500 | ns | 141.6 | 452 | 73.64 | 47.99 | transistors; extracted lsdrv |
 <!-- end of generated rows -->
 
+### Comparator
+
+The comparator's trip points come from DC sweeps in both directions with the comparator and the reference extracted, at the ref level of a 1 V tank (0.58 V) and of a 3 V tank (1.2 V), relative to zero differential input. The delay is from an input step 20 mV past a trip point to rx_data at half VDDL. Each decision kicks ref through the comparator's input capacitance. The downlink bench prints ref's largest step at a decision (ref_kick_mv), which reads 0.14 to 0.82 mV in run I and decays with ref's 15 us.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rising trip, 0.58 V / 1.2 V | 3.13 / 3.18 mV | 2.63 / 2.68 mV | 3.93 / 3.98 mV |
+| falling trip, 0.58 V / 1.2 V | -6.18 / -6.13 mV | -5.53 / -5.48 mV | -7.03 / -6.98 mV |
+| delay, rising / falling | 82 / 72 ns | 92 / 87 ns | 77 / 64 ns |
+| DC current into inp or inn | 5 fA | 4 fA | 7 pA |
+
+Over 30 mismatch samples at tt the hysteresis less three sigma is 8.22 mV, and the largest trip excursion is 9.9 mV.
+
 ## Curves
 
 ![depth against code](depth_vs_code.png)
@@ -146,11 +159,15 @@ The drawn bank, 290.3 x 175.6 um, with its ring of dummy units.
 
 ![the drawn detector](envdet_layout.png)
 
-The drawn detector, 100.2 x 160.1 um, with the tank_n half reflected from the tank_p half and the cap array above.
+The drawn detector, 100.2 x 162.1 um, with the tank_n half reflected from the tank_p half and the cap array above.
 
 ![the drawn comparator](comp_layout.png)
 
-The drawn comparator, 80.5 x 64.9 um, with its common-centroid load and input rows and the ibias cap over the PMOS row.
+The drawn comparator, 60.2 x 86.7 um, with its input pair and mirror loads in ABBA rows with dummies and the ibias cap over the PMOS row.
+
+![the drawn driver](lsdrv_layout.png)
+
+The drawn driver, 60.4 x 53.7 um, one for each bit, with the level shifter's asymmetry drawn as designed.
 
 ![the drawn reference](bias_layout.png)
 
@@ -164,20 +181,20 @@ The model bench (`benches/model.py`) takes the unit from the extracted bank at t
 
 The downlink part gives the envelope step at the comparator against the tank amplitude, from detector runs at 1, 2 and 3 V, and the tank amplitude against k from the link equations. The bit-error estimate takes the margin as half the step, less the untrimmed offset at three sigma (from a fixed-seed mismatch run of 30 samples of the comparator) and half the hysteresis. It counts 2 x bandwidth x bit time independent noise samples in a bit, each with the Gaussian probability of passing the margin. The noise comes from .noise of the detector and the comparator at their operating point, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise figure is therefore an estimate, and so is the bit-error rate.
 
-The model_ber bench refers the detector's and the comparator's .noise spectra to the comparator's input and adds their powers. It reads the offset as |mean| + 3 sigma of the 30 samples and the hysteresis from the sample without mismatch. A check in the same run shows that a lone rppd and a lone rhigh make 1.00 times 4kTR of noise, so the kit's poly resistors are not silent in .noise. In run F at a 1 V tank and k = 0.04 it gave these figures:
+The model_ber bench refers the detector's and the comparator's .noise spectra to the comparator's input and adds their powers. It reads the offset as |mean| + 3 sigma of the 30 samples and the hysteresis from the sample without mismatch. A check in the same run shows that a lone rppd and a lone rhigh make 1.00 times 4kTR of noise, so the kit's poly resistors are not silent in .noise. In run I at a 1 V tank and k = 0.04 it gave these figures:
 
 | corner | envelope step (env - ref) | noise | offset sigma | hysteresis | margin | log10 bit-error rate |
 |---|---|---|---|---|---|---|
-| tt | 53.0 mV | 157 uV | 1.68 mV | 8.14 mV | 16.3 mV | -2345 |
-| ss_cold | 55.1 mV | 142 uV | 1.65 mV | 6.90 mV | 18.1 mV | -3539 |
-| ff_hot | 50.2 mV | 173 uV | 1.72 mV | 9.38 mV | 14.2 mV | -1459 |
+| tt | 55.6 mV | 229 uV | 2.21 mV | 9.32 mV | 15.5 mV | -993 |
+| ss_cold | 57.1 mV | 190 uV | 2.17 mV | 8.16 mV | 17.0 mV | -1738 |
+| ff_hot | 53.4 mV | 291 uV | 2.27 mV | 10.94 mV | 13.4 mV | -458 |
 
-In run H the model_ber bench gave the rate at tt and ss_cold and stopped at ff_hot, where one mismatch sample of the resized comparator shows no static hysteresis at the detector's common mode (see signoff/pending). The rate underflows to 0 in floating point, so the bench prints it in decades as well. A margin of about 80 sigma means that the slicer's errors come from the offset and hysteresis budget and from interference, never from thermal noise. The hysteresis here comes from a slow DC sweep and reads about 1.5 mV below the comparator bench's triangle, which includes the ramp's lag.
+The rate underflows to 0 in floating point, so the bench prints it in decades as well. A margin of about 45 sigma at ff_hot means that the slicer's errors come from the offset and hysteresis budget and from interference, never from thermal noise. The comparator's noise is taken just past its rising trip point, where its output can only be high, because the rebuilt comparator has no balance point between its trips.
 
 ## What is not covered
 
 - No ESD structures are in the block. The tank pins are meant to sit behind the PMIC's own protection.
 - No periodic noise analysis, so the detector's noise while it conducts in the carrier's peaks is estimated from its quiescent operating point.
 - The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI, and every block met its limits there (`doc/crossings.md`).
-- The comparator's hysteresis less three sigma over mismatch is 2.99 mV at the detector's 0.58 V common mode, against the project's 4 mV (comparator_hysteresis_low, in signoff/pending).
-- The crossings were run before the receive path was drawn.
+- The crossings were run before the receive path was drawn, and the comparator bench was run there again after the comparator was rebuilt.
+- CI took 167 CPU-minutes in run I against the project's aim of 120 (ci_time, in signoff/pending).
