@@ -80,7 +80,7 @@ datasheet:
 CROSSINGS := ff_hot_low ss_hot_low ss_cold_high ff_rc_wcs ss_rc_bcs
 CROSSING_BENCHES := uplink comparator refstart refloop startup
 
-crossings: stimulus
+crossings: stimulus layout
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \

@@ -39,17 +39,19 @@ The receive-path figures below come from `make crossings CROSSING_BENCHES="compa
 
 The comparator's trip excursion here is its nominal value. The row on it holds 30 mismatch samples at tt, which these runs do not repeat.
 
-The comparator rows of the table above belong to the first comparator, whose hysteresis came from cross-coupled loads. The rebuilt comparator, with its static hysteresis, was run once more at the five crossings with `signoff sim crossings/crossings.toml comparator --corner X -j 1` at commit e02c50d. These runs hold the comparator and the reference as schematics, without the drawn wiring, so the delay reads about half that of the extracted comparator at the specification's corners. Nothing missed a limit of the comparator's rows.
+The comparator rows of the table above belong to the first comparator, whose hysteresis came from cross-coupled loads. The rebuilt comparator, with its static hysteresis, was run once more at the five crossings with `signoff sim crossings/crossings.toml comparator --corner X -j 1`. The configuration now lists every drawn block with its layout, so these runs hold the comparator and the reference extracted, at commit 37e4b3f with the GDS of `make layout`. Nothing missed a limit of the comparator's rows.
 
 | figure | limit | ff_hot_low | ss_hot_low | ss_cold_high | ff_rc_wcs | ss_rc_bcs |
 |---|---|---|---|---|---|---|
-| hysteresis_mv (ref of a 1 V tank) | 4 to 25 mV | 10.35 | 10.95 | 8.75 | 8.75 | 10.05 |
-| hysteresis_3v_mv (ref of a 3 V tank) | 4 to 25 mV | 10.35 | 10.95 | 8.75 | 8.8 | 10.05 |
+| hysteresis_mv (ref of a 1 V tank) | 4 to 25 mV | 10.35 | 10.90 | 8.70 | 8.70 | 10.05 |
+| hysteresis_3v_mv (ref of a 3 V tank) | 4 to 25 mV | 10.35 | 10.90 | 8.65 | 8.70 | 10.10 |
 | trip_rise_mv | | 4.3 | 4.4 | 2.4 | 3.3 | 2.8 |
-| trip_fall_mv | | -6.0 | -6.6 | -6.4 | -5.5 | -7.2 |
-| trip_excursion_mv | at most 25 mV | 6.0 | 6.6 | 6.4 | 5.5 | 7.2 |
-| delay_ns | at most 120 ns | 43 | 45 | 43 | 47 | 39 |
+| trip_fall_mv | | -6.0 | -6.5 | -6.3 | -5.4 | -7.2 |
+| trip_excursion_mv | at most 25 mV | 6.0 | 6.5 | 6.3 | 5.4 | 7.2 |
+| delay_ns | at most 120 ns | 82 | 89 | 81 | 88 | 76 |
 | iin_na | at most 1 nA | under 0.01 | under 0.01 | under 0.01 | under 0.01 | under 0.01 |
+
+An earlier run of the same comparator at commit e02c50d held it as a schematic, before the configuration listed the layouts. Its hysteresis differed by at most 0.1 mV, and its delay read 39 to 47 ns, about half, because the drawn wiring on dn and decide was missing.
 
 The uplink figures come from `signoff sim` of the uplink bench at the same five corners on commit 2352ee4, whose bank and drivers are the final ones. That run took the bank as its schematic, without the drawn gate-line wiring (10 to 68 fF a line, about a tenth of each line's 0.46 pF), so its gate tails are slightly faster and its open-drain figures slightly lower than on the extracted bank. Nothing missed a limit. An earlier try of the uplink bench at ff_hot_low, before the bench was rewritten for the flat bank, stopped on its old probe names.
 
