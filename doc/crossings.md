@@ -10,7 +10,7 @@ The three corners of the specification move process, supplies, temperature and p
 | ff_rc_wcs | ff | 27 C | 1.2 V | 3.3 V | wcs |
 | ss_rc_bcs | ss | 27 C | 1.2 V | 3.3 V | bcs |
 
-The benches are uplink for the bank and drivers, downlink at a 1 V tank for the detector, comparator for the comparator, and refstart, refloop and startup for the reference. Every figure is from the schematic with estimated wire loads, one run without mismatch.
+The benches are uplink for the bank and drivers, downlink at a 1 V tank for the detector, comparator for the comparator, and refstart, refloop and startup for the reference. Each figure is one run without mismatch. The configuration lists the drawn blocks with their layouts, so `make crossings` builds them first and simulates them extracted. The runs recorded under Results came before that, from the schematics with estimated wire loads, and the rebuilt comparator's runs below are extracted.
 
 ## Results
 
@@ -39,7 +39,7 @@ The receive-path figures below come from `make crossings CROSSING_BENCHES="compa
 
 The comparator's trip excursion here is its nominal value. The row on it holds 30 mismatch samples at tt, which these runs do not repeat.
 
-The comparator rows of the table above belong to the first comparator, whose hysteresis came from cross-coupled loads. The rebuilt comparator, with its static hysteresis, was run once more at the five crossings with `signoff sim crossings/crossings.toml comparator --corner X -j 1`. The configuration now lists every drawn block with its layout, so these runs hold the comparator and the reference extracted, at commit 37e4b3f with the GDS of `make layout`. Nothing missed a limit of the comparator's rows.
+The comparator rows of the table above belong to the first comparator, whose hysteresis came from cross-coupled loads. The rebuilt comparator, with its static hysteresis, was run once more at the five crossings with `signoff sim crossings/crossings.toml comparator --corner X -j 1`. The configuration now lists every drawn block with its layout, so these runs hold the comparator and the reference extracted, with the circuits and layouts of commit aead2d1 (run I). Nothing missed a limit of the comparator's rows.
 
 | figure | limit | ff_hot_low | ss_hot_low | ss_cold_high | ff_rc_wcs | ss_rc_bcs |
 |---|---|---|---|---|---|---|
