@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
 corner. The table keeps each fault that held, the fix we built, and the bench and row that cover it.
 Rows R8 and R9 came from a second reading of the plan and were checked here by simulation or by test.
-Rows R10 to R18 came from a review of the first circuit, and rows R19 to R30 from a review of the
-finished specification before the receive path was drawn. "Now" gives the state of the covering rows
-at tt, ss_cold and ff_hot, in run C of the README for rows R1 to R18 and in run H for rows R19 to R30.
+Rows R10 to R18 came from a review of the first circuit, rows R19 to R30 from a review of the
+finished specification before the receive path was drawn, and rows R31 to R38 from a review of the
+drawn receive path. "Now" gives the state of the covering rows at tt, ss_cold and ff_hot, in run C of
+the README for rows R1 to R18, in run H for rows R19 to R30 and in run I for rows R31 to R38.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +250,70 @@ at tt, ss_cold and ff_hot, in run C of the README for rows R1 to R18 and in run 
      - The loads were resized to 2/6 um in two fingers at a 1.03 ratio with a 14.4 uA tail, which met the row with the comparator bench at 0.8 V. The bench now runs at the detector's common mode of 0.58 V, where the row is missed.
      - comparator_hysteresis_low (mean less three sigma at least 4 mV over 30 samples)
      - missed in run H, 2.99 mV, in signoff/pending
+   * - R31
+     - The comparator's hysteresis was the difference between 1.03-ratio cross-coupled loads and
+       their diodes, so its latch barely regenerated. With nominal devices at the detector's 0.58 V
+       and a slow ramp it read 1.8 mV at tt and 0.05 mV at ff_hot, and the benches' larger figures
+       were ramp lag and the decision's kick into ref.
+     - high
+     - A PMOS pair with a mirror load and a 650 kohm gain resistor between its drains, and the
+       decision steering 75 nA into one side or the other, so the trip points sit at plus and minus
+       that current over the pair's gm about the offset. Drawn again with dummies at the ends of
+       both matched rows.
+     - comparator_hysteresis_static and comparator_hysteresis_static_3v (4 to 25 mV at every
+       corner), comparator_hysteresis_low, model_ber's trip sweep at every corner, comp_hysteresis
+       and its fault
+     - met in run I: static hysteresis 8.15 to 10.95 mV at both levels over the corners, 8.22 mV less three sigma, model_ber_goal measured at every corner, the fault caught at every corner
+   * - R32
+     - The receive current rose from 12.4 to 32.5 uA, and the detector's four gate-bias units stayed
+       on after the pre-charge that needs them.
+     - medium
+     - The comparator's core at 2.5 to 3.7 uA. Three of the detector's four gate-bias mirror copies
+       (ibboost) and their diode units are switched off with the pre-charge, which keeps the gate
+       bias voltage.
+     - rx_current_margin (at most 10 uA at tt), with each block's current printed by the rx bench
+     - met in run I: 9.67 uA at tt (reference 3.27, detector 1.09, comparator 5.31 uA)
+   * - R33
+     - CI took 49.6 minutes and 202 CPU-minutes, because configurations, rules and faults ran one
+       after another and the system bench kept its 1 ns step over the whole exchange.
+     - high
+     - Layouts, rules and configurations run side by side, each fault rebuilds only its block, the
+       system bench's 1 ns bound starts 4 us before the uplink word, and the powerdown bench leaves
+       the step to the truncation error once the carrier is gone. doc/ci-time.md shows the changed
+       benches' figures before and after.
+     - the README's CI record from a quiet clean-clone run
+     - 28.8 minutes met, 167 CPU-minutes missed in run I, ci_time in signoff/pending
+   * - R34
+     - The plan's delay under 200 ns was looser than the receiver allows, with 21 ns of
+       latency_margin left at ss_cold.
+     - medium
+     - The comparator's delay at 20 mV past a trip point is held at most 120 ns.
+     - comparator_delay, latency_margin, enable_time_slow_cold_high
+     - met in run I: delay 92.2 ns at worst (ss_cold), latency 0.343 us at worst
+   * - R35
+     - A hysteresis made by a current into the inputs would return it through ref's 1.5 Mohm.
+     - medium
+     - The inputs see only hv gates. The comparator bench prints the DC current into inp and inn.
+     - comparator_input_current (at most 1 nA)
+     - met in run I: 7 pA at worst (ff_hot)
+   * - R36
+     - A ramp and a DC sweep measure different things, because the ramp includes the kick into ref.
+     - medium
+     - The hysteresis and trip points come from DC sweeps in both directions in the comparator,
+       comp and model_ber benches. The downlink post-processing prints ref's step at each decision
+       (ref_kick_mv, the step over 0.3 us less what the 1.5 Mohm carries).
+     - comparator and model_ber benches, ref_kick_mv of the downlink bench
+     - done in run I, ref_kick_mv 0.14 to 0.82 mV
+   * - R37
+     - A gate level read a few us after the edge still climbs on the slow tail.
+     - low
+     - The lsdrv bench takes half of the driver's rail, read just before the data edge, with the
+       rail brought out as a port.
+     - lsdrv_rise and its fault (rise diode left off)
+     - met in run I: 452 ns at worst (ss_cold), the fault caught at every corner
+   * - R38
+     - On a fresh clone ``make sim`` failed, because the drawn blocks' GDS files were not built.
+     - medium
+     - ``make sim`` installs the Python packages and builds the layouts before it simulates.
+     - ``make sim`` on a fresh clone with an empty HOME
+     - done, ``make sim`` on a fresh clone of 7d85e64 with an empty HOME
