@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 import gdstk
 
-from devices import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
-                     THICKGATEOX, TOPMETAL1, VIA1, VIA2, VIA3, box, draw, label, top_via, via_stack,
-                     write)
+import rows
+from devices import (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, box, draw, label, top_via,
+                     via_stack, write)
+from rows import PITCH, WELL_GAP, WELL_TIE_PITCH, hline, tie_rail, via1, via2, via3, vline
 
 BLOCK = "dunlink_lsdrv"
 
@@ -25,19 +26,6 @@ KINDS = {
     "p05_6": (0.5, 6.0, True),
 }
 
-# ROUTING GRID
-GAP = 0.6               # active to active inside a row
-WELL_GAP = 4.0          # between the rail and vddl wells
-PITCH = 0.5             # Metal2 track and Metal3 spine pitch
-WIRE = 0.2
-STUB = 0.16
-HEAD = 0.51             # gate contact below the active
-FIRST_BELOW = 1.1
-FIRST_ABOVE = 0.6
-ROW_GAP = 0.6           # from a rail to the first track of the row above
-TIE_PITCH = 1.5
-WELL_TIE_PITCH = 3.0    # the ntap's nBuLay needs 1.5 um between tiles (NBL.b)
-
 # Nets that fall on a rising data edge (sel_n, shift_a, drive1) are kept away from those that
 # rise, because their coupling slows the shifter twice over. The same holds for the tracks.
 SPINES = ["en", "sel_n", "code", "drive1", "vddh", "shift_a", "rail", "data", "sel", "shift_b",
@@ -46,108 +34,9 @@ SPINE_X = {net: -1.0 - PITCH * k for k, net in enumerate(SPINES)}
 VSS_X = SPINE_X[SPINES[-1]] - 2.0       # left edge of the vss strip
 
 
-def vline(top, layer, x, y0, y1, width=WIRE):
-    box(top, layer, x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2)
-
-
-def hline(top, layer, x0, x1, y):
-    box(top, layer, min(x0, x1) - 0.2, y - WIRE / 2, max(x0, x1) + 0.2, y + WIRE / 2)
-
-
-def via1(top, x, y):
-    box(top, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    box(top, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via2(top, x, y):
-    box(top, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via3(top, x, y):
-    box(top, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(top, METAL3, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
-class Row:
-    """Devices side by side with gates down, tracks below and above, and a tie rail on top.
-
-    Items are (kind, left net, gate net, right net) or ("gap", width).
-    """
-
-    def __init__(self, top, cells, y0, items, x0=0.0):
-        self.top, self.cells, self.y0 = top, cells, y0
-        self.terminals = []
-        self.fingers = []
-        x = x0
-        for item in items:
-            if item[0] == "gap":
-                x += item[1] - GAP
-                continue
-            width, length, pmos = KINDS[item[0]]
-            gate = (x + 0.34, x + 0.34 + length)
-            centre = (gate[0] + gate[1]) / 2
-            top.add(gdstk.Reference(cells[item[0]], (x, y0)))
-            box(top, GATPOLY, gate[0], y0 - 0.66, gate[1], y0 - 0.18)
-            box(top, CONT, centre - 0.08, y0 - HEAD - 0.08, centre + 0.08, y0 - HEAD + 0.08)
-            box(top, METAL1, centre - 0.13, y0 - HEAD - 0.18, centre + 0.13, y0 - HEAD + 0.18)
-            self.terminals.append((x + 0.15, y0 + width, item[1], "sd"))
-            self.terminals.append((centre, y0 - HEAD, item[2], "gate"))
-            self.terminals.append((x + length + 0.53, y0 + width, item[3], "sd"))
-            self.fingers.append((x, x + length + 0.68, width, pmos))
-            x += length + 0.68 + GAP
-        self.x1 = x - GAP
-        self.height = max(finger[2] for finger in self.fingers)
-
-    def route(self, below, above, rails, spine_points):
-        top, y0 = self.top, self.y0
-        self.below = {net: y0 - FIRST_BELOW - PITCH * k for k, net in enumerate(below)}
-        self.above = {net: y0 + self.height + FIRST_ABOVE + PITCH * k
-                      for k, net in enumerate(above)}
-        self.rail_y = y0 + self.height + FIRST_ABOVE + PITCH * max(len(above) - 1, 0) + 0.6
-        extents = {}
-        for x, y, net, side in self.terminals:
-            if net in rails:
-                vline(top, METAL1, x, y - 0.1, self.rail_y + 0.5, STUB)
-                continue
-            track = self.below[net] if side == "gate" else self.above[net]
-            vline(top, METAL1, x, y, track, STUB)
-            via1(top, x, track)
-            low, high = extents.get((net, track), (x, x))
-            extents[net, track] = (min(low, x), max(high, x))
-        for (net, track), (low, high) in extents.items():
-            if net in SPINE_X:
-                low = min(low, SPINE_X[net])
-                via2(top, SPINE_X[net], track)
-                spine_points.setdefault(net, []).append(track)
-            hline(top, METAL2, low, high, track)
-
-    @staticmethod
-    def start(y, below):
-        """Bottom of the row's actives above a rail whose top edge is at y."""
-        return y + ROW_GAP + FIRST_BELOW + PITCH * (len(below) - 1)
-
-    def span(self):
-        return min(f[0] for f in self.fingers), max(f[1] for f in self.fingers)
-
-    def oxide(self):
-        low, high = self.span()
-        pmos = self.fingers[0][3]
-        margin = 0.62 if pmos else 0.27
-        box(self.top, THICKGATEOX, low - margin, self.y0 - 1.0, high + margin,
-            self.y0 + self.height + 0.62)
-        if pmos:
-            box(self.top, PSD, low - 0.18, self.y0 - 0.9, high + 0.18, self.y0 + self.height + 0.4)
-
-    def well(self, x0, x1):
-        box(self.top, NWELL, x0 - 0.62, self.y0 - 1.0, x1 + 0.62, self.rail_y + 1.3)
-
-
-def tie_rail(top, cell, x0, x1, y, pitch=TIE_PITCH):
-    count = int((x1 - x0 - 1.0) // pitch) + 1
-    offset = (x1 - x0 - 1.0 - pitch * (count - 1)) / 2
-    for k in range(count):
-        top.add(gdstk.Reference(cell, (x0 + offset + pitch * k, y)))
-    box(top, METAL1, x0, y + 0.03, x1, y + 0.97)
+class Row(rows.Row):
+    KINDS = KINDS
+    SPINE_X = SPINE_X
 
 
 def to_spine(top, x, y, net, spine_points):
