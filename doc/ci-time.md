@@ -8,7 +8,7 @@ CI (`bash .ci/run`) installs the tools, rebuilds the gm/ID tables and the stimul
 - `make -j -O -k rules` runs the LU.b and wide-metal script and the kit's antenna deck on every block at once. `-k` checks every block even when one fails.
 - Every configuration in `signoff/` that is not a limits file is signed off at the same time, each into `build/signoff/NAME` with its log in `build/ci/NAME.log`. The top configuration gets all cores but one (at least two), and each block configuration one core. The sum is above the core count only while the block configurations run, which takes minutes.
 - The logs are printed whole, in the order of the file names, each as soon as it and those before it have ended. A configuration that exits non-zero, because it failed or could not run, fails CI.
-- Each block fault rebuilds only the block that its patch touches (`make layout BLOCKS=dunlink_bias`), and bank_tie_origin checks only the bank (`make rules BLOCKS=dunlink_bank`). The comparator's fault still rebuilds every block.
+- Each block fault rebuilds only the block that its patch touches (`make layout BLOCKS=dunlink_bias`), and bank_tie_origin checks only the bank (`make rules BLOCKS=dunlink_bank`). The comparator's and the driver's faults do the same (`make layout BLOCKS=dunlink_comp`, `BLOCKS=dunlink_lsdrv`).
 
 Measured on the shared machine with the Makefile and configurations of commit 2bb1b85:
 
@@ -16,7 +16,7 @@ Measured on the shared machine with the Makefile and configurations of commit 2b
 |---|---|---|
 | `make layout` | 154 s wall (one block at a time, timed apart) | 61 s wall, 155 s CPU (`make -j 8 -O layout`) |
 | `make rules` | 55 s wall | 29 s wall, 53 s CPU (`make -j 8 -O -k rules`) |
-| layout build of a fault | 154 s | bank 7 s, envdet 50 s, bias 57 s (comp still 154 s) |
+| layout build of a fault | 154 s | bank 7 s, envdet 50 s, bias 57 s (comp and lsdrv not timed apart) |
 | `signoff run signoff/dunlink_bank.toml -j 1` | not run | 2.8 minutes wall, 165 s CPU, SIGNOFF PASS, its fault caught in 28 s |
 | `signoff run signoff/dunlink_bias.toml -j 1` | not run | 1.2 minutes wall, 63 s CPU, SIGNOFF PASS, its fault caught in 54 s |
 | `signoff run signoff/dunlink_envdet.toml -j 1` | not run | 1.5 minutes wall, 80 s CPU, SIGNOFF PASS, its fault caught in 60 s |
@@ -103,3 +103,7 @@ The whole CI and a whole `signoff run` of signoff/dunlink.toml were not run. The
 The two faults of signoff/dunlink.toml were started with `signoff run signoff/dunlink.toml --only faults -j 2` (`build/runs/cfg_top_faults`). Each fault copy rebuilt only its block and failed its row: model_depth read 2.04 at tt against at most 1 under bank_wiring, and reference_startup fell outside 0.98 to 1.02 at every corner under bias_startup_open. The run was then stopped in its clean pass, which simulates every row of the configuration, so that run gave no verdict on the faults check.
 
 The bench CPU figures come from a machine that three other workers shared.
+
+## Measured
+
+Run I, `bash .ci/run` on a clean clone of commit aead2d1 with an empty HOME and nothing else running, ended green in 28.8 minutes and 167 CPU-minutes of user time, with the rebuilt comparator, the drawn driver and all five blocks extracted. Run J of commit dbefe5f gave the same figures in 28.6 minutes and 162 CPU-minutes. The 30 minutes are met and the 120 CPU-minutes are not. From the run folders of run I, the downlink runs took about 63 CPU-minutes, startup 25, system 24, uplink 15, supply 8.5 and the comparator's 33 runs 7.7.
