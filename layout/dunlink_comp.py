@@ -39,10 +39,7 @@ class Row(rows.Row):
 
 
 def main():
-    devices = {kind: ("pmosHV" if pmos else "nmosHV", f"w={width:g}u,l={length:g}u,ng=1")
-               for kind, (width, length, pmos) in KINDS.items()}
-    devices["ptap"] = ("ptap1", "w=1u,l=1u")
-    devices["ntap"] = ("ntap1", "w=1u,l=1u")
+    devices = rows.finger_cells(KINDS)
     devices["cbias"] = ("cmim", "w=18u,l=18u")
     devices["rgain"] = ("rhigh", "w=0.5u,l=13.6u,b=15")
     cells = draw("comp", devices)

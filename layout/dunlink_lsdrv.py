@@ -47,10 +47,7 @@ def to_spine(top, x, y, net, spine_points):
 
 
 def main():
-    devices = {kind: ("pmosHV" if pmos else "nmosHV", f"w={width:g}u,l={length:g}u,ng=1")
-               for kind, (width, length, pmos) in KINDS.items()}
-    devices["ptap"] = ("ptap1", "w=1u,l=1u")
-    devices["ntap"] = ("ntap1", "w=1u,l=1u")
+    devices = rows.finger_cells(KINDS)
     devices["decap"] = ("cmim", "w=18u,l=18u")
     devices["hold"] = ("cmim", "w=8u,l=8u")
     # 40 legs of 22.34 um, the same effective length as one straight 920 um strip

@@ -39,6 +39,15 @@ def via3(top, x, y):
     box(top, METAL3, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
+def finger_cells(kinds):
+    """PCell parameters of each finger kind, and the substrate and well ties."""
+    devices = {kind: ("pmosHV" if pmos else "nmosHV", f"w={width:g}u,l={length:g}u,ng=1")
+               for kind, (width, length, pmos) in kinds.items()}
+    devices["ptap"] = ("ptap1", "w=1u,l=1u")
+    devices["ntap"] = ("ntap1", "w=1u,l=1u")
+    return devices
+
+
 class Row:
     """Fingers side by side with gates down, tracks below and above, and tie rails on top.
 
