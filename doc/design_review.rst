@@ -282,7 +282,7 @@ the README for rows R1 to R18, in run H for rows R19 to R30 and in run I for row
        the step to the truncation error once the carrier is gone. doc/ci-time.md shows the changed
        benches' figures before and after.
      - the README's CI record from a quiet clean-clone run
-     - 28.8 minutes met, 167 CPU-minutes missed in run I, ci_time in signoff/pending
+     - 28.8 minutes met, 167 CPU-minutes missed in run I (31.0 minutes and 180 CPU-minutes in run K), ci_time in signoff/pending
    * - R34
      - The plan's delay under 200 ns was looser than the receiver allows, with 21 ns of
        latency_margin left at ss_cold.

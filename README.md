@@ -140,7 +140,7 @@ make test    # the whole of CI: installs, rebuilds the generated files, signs of
 
 `make sim` installs the Python packages of `requirements.txt`, builds the drawn blocks' GDS and then runs the system bench at tt, because the bench simulates the drawn blocks extracted and a fresh clone holds no GDS. On a fresh clone of commit 7d85e64 with an empty HOME it took 12.1 minutes (11.7 CPU-minutes of user time), most of it the system bench on one core, with a few short comparator runs sharing the machine. It ends with every row of the system bench met at tt, and no bit errors either way. The layouts are built one after another, and `make -j sim` builds them at once.
 
-`make test` runs `bash .ci/run`, which builds the drawn blocks and runs the rule checks on them side by side, then signs off every configuration in `signoff/` that is not a limits file at the same time (the top on all cores but one, each block configuration on one), prints each log whole in a fixed order, and runs the unit tests. Each planted fault rebuilds only the block its patch touches. Run I took 28.8 minutes on 8 cores and 167 CPU-minutes (user time, 10,023 s, and 113 s of system time), with nothing else on the machine. Run J, the same on a clean clone of commit dbefe5f (which adds documents, the datasheet tool's reading of a sampled statistic, the crossings configuration and a layout script change that draws identical GDS), ended green with every figure equal to run I's, in 28.6 minutes and 162 CPU-minutes. That meets the 30 minutes and misses the 120 CPU-minutes, so ci_time stays in `signoff/pending`. On 2 cores it would take about 90 minutes, inside CI's 120. The 19 downlink runs of 137 us take about 63 CPU-minutes, the startup bench 25 and the system bench 24. The system bench keeps its 1 ns bound only from 4 us before the uplink word, and the powerdown bench leaves the step to the truncation error once the carrier is gone; `doc/ci-time.md` shows that neither change moved a figure by more than a tenth of its margin. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink and system benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
+`make test` runs `bash .ci/run`, which builds the drawn blocks and runs the rule checks on them side by side, then signs off every configuration in `signoff/` that is not a limits file at the same time (the top on all cores but one, each block configuration on one), prints each log whole in a fixed order, and runs the unit tests. Each planted fault rebuilds only the block its patch touches. Run I took 28.8 minutes on 8 cores and 167 CPU-minutes (user time, 10,023 s, and 113 s of system time), with nothing else on the machine. Run J, the same on a clean clone of commit dbefe5f (which adds documents, the datasheet tool's reading of a sampled statistic, the crossings configuration and a layout script change that draws identical GDS), ended green with every figure equal to run I's, in 28.6 minutes and 162 CPU-minutes. Run K, the same on a clean clone of commit 51d928c (a layout script change that draws identical GDS, and a docstring), again ended green with every figure equal, but took 31.0 minutes and 180 CPU-minutes for the same work, with nothing else of ours on the machine. The wall time therefore sits at the 30-minute aim, met in two of the three runs, and the 120 CPU-minutes are missed in all three, so ci_time stays in `signoff/pending`. On 2 cores it would take about 90 minutes, inside CI's 120. The 19 downlink runs of 137 us take about 63 CPU-minutes, the startup bench 25 and the system bench 24. The system bench keeps its 1 ns bound only from 4 us before the uplink word, and the powerdown bench leaves the step to the truncation error once the carrier is gone; `doc/ci-time.md` shows that neither change moved a figure by more than a tenth of its margin. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink and system benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
 
 The project needs:
 

@@ -106,4 +106,4 @@ The bench CPU figures come from a machine that three other workers shared.
 
 ## Measured
 
-Run I, `bash .ci/run` on a clean clone of commit aead2d1 with an empty HOME and nothing else running, ended green in 28.8 minutes and 167 CPU-minutes of user time, with the rebuilt comparator, the drawn driver and all five blocks extracted. Run J of commit dbefe5f gave the same figures in 28.6 minutes and 162 CPU-minutes. The 30 minutes are met and the 120 CPU-minutes are not. From the run folders of run I, the downlink runs took about 63 CPU-minutes, startup 25, system 24, uplink 15, supply 8.5 and the comparator's 33 runs 7.7.
+Run I, `bash .ci/run` on a clean clone of commit aead2d1 with an empty HOME and nothing else running, ended green in 28.8 minutes and 167 CPU-minutes of user time, with the rebuilt comparator, the drawn driver and all five blocks extracted. Run J of commit dbefe5f gave the same figures in 28.6 minutes and 162 CPU-minutes, and run K of commit 51d928c the same figures in 31.0 minutes and 180 CPU-minutes. The 30 minutes are met in two of the three runs, and the 120 CPU-minutes in none. From the run folders of run I, the downlink runs took about 63 CPU-minutes, startup 25, system 24, uplink 15, supply 8.5 and the comparator's 33 runs 7.7.
