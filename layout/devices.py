@@ -1,5 +1,6 @@
 """Kit layers and PCell devices shared by the block layout scripts."""
 
+import json
 import os
 import subprocess
 import sys
@@ -36,7 +37,7 @@ TEXT = 25  # label datatype on every metal
 
 
 def draw(block, devices):
-    """Draw each device from the kit's PCell in its own KLayout run and read it back.
+    """Draw every device from the kit's PCells in one KLayout run and read them back.
 
     devices maps a local name to (PCell name, "key=value,..." with sizes as strings). The cells
     come back as gdstk cells named BLOCK_NAME.
@@ -44,19 +45,28 @@ def draw(block, devices):
     folder = BUILD / "pcells" / block
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
-    cells = {}
+    jobs = []
     for name, (device, params) in devices.items():
         path = folder / f"{name}.gds"
         path.unlink(missing_ok=True)
-        # The kit's PCell library writes and deletes one fixed file in the temporary folder, so
-        # two builds at once (signoff's fault builds) race on it. Each run gets a folder of its own.
-        with tempfile.TemporaryDirectory(prefix="pcell-") as scratch:
-            result = subprocess.run(
-                ["klayout", "-zz", "-rd", f"device={device}", "-rd", f"params={params}",
-                 "-rd", f"out={path}", "-r", str(ROOT / "layout" / "pcell.py")],
-                env=dict(env, TMPDIR=scratch), capture_output=True, text=True, timeout=300)
-        if result.returncode != 0 or not path.exists():
-            sys.exit(f"{block}: klayout failed on {device}\n{result.stdout}{result.stderr}")
+        jobs.append({"device": device, "params": params, "out": str(path)})
+
+    # The kit's PCell library writes and deletes one fixed file in the temporary folder, so
+    # two builds at once (signoff's fault builds) race on it. Each build gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="pcell-") as scratch:
+        listing = Path(scratch) / "devices.json"
+        listing.write_text(json.dumps(jobs))
+        result = subprocess.run(
+            ["klayout", "-zz", "-rd", f"jobs={listing}", "-r", str(ROOT / "layout" / "pcell.py")],
+            env=dict(env, TMPDIR=scratch), capture_output=True, text=True, timeout=600)
+    missing = [job["device"] for job in jobs if not Path(job["out"]).exists()]
+    if result.returncode != 0 or missing:
+        failed = ", ".join(missing) or "the devices"
+        sys.exit(f"{block}: klayout failed on {failed}\n{result.stdout}{result.stderr}")
+
+    cells = {}
+    for name, job in zip(devices, jobs):
+        path = Path(job["out"])
         tops = gdstk.read_gds(str(path)).top_level()
         if len(tops) != 1:
             sys.exit(f"{block}: {path} holds {len(tops)} top cells")
