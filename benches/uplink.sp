@@ -51,10 +51,11 @@ xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
 crx rx 0 50f
 
 * Gear at 2.5 ns steps adds enough numerical loss to the two Q = 90 resonators to read the code-8
-* step 2.7 points high on the bare link, and 0.25 ns brings that error under 0.1 point.
-* KLU moved no figure by more than 0.4 mV or 0.001 point at tt, ss_cold and ff_hot.
-.options klu
-.tran 0.25n {tstop} 0 0.25n
+* step 2.7 points high on the bare link, so the trapezoidal rule is used. At 0.5 ns it read every
+* figure within 0.006 point and 3 mV of Gear at 0.25 ns at tt, ss_cold and ff_hot, while at 1 ns
+* its frequency warping read the step 0.18 point high. KLU moved no figure by more than 0.4 mV.
+.options klu method=trap
+.tran 0.5n {tstop} 0 0.5n
 
 .control
 save v(tank_p) v(tank_n) v(prim) i(vprim) v(vddh)
