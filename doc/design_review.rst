@@ -7,7 +7,8 @@ Rows R8 and R9 came from a second reading of the plan and were checked here by s
 Rows R10 to R18 came from a review of the first circuit, rows R19 to R30 from a review of the
 finished specification before the receive path was drawn, and rows R31 to R38 from a review of the
 drawn receive path. "Now" gives the state of the covering rows at tt, ss_cold and ff_hot, in run C of
-the README for rows R1 to R18, in run H for rows R19 to R30 and in run I for rows R31 to R38.
+the README for rows R1 to R18, in run H for rows R19 to R30 and in run I for rows R31 to R38, where
+R33 gives run L.
 
 .. list-table::
    :header-rows: 1
@@ -279,10 +280,12 @@ the README for rows R1 to R18, in run H for rows R19 to R30 and in run I for row
      - high
      - Layouts, rules and configurations run side by side, each fault rebuilds only its block, the
        system bench's 1 ns bound starts 4 us before the uplink word, and the powerdown bench leaves
-       the step to the truncation error once the carrier is gone. doc/ci-time.md shows the changed
-       benches' figures before and after.
+       the step to the truncation error once the carrier is gone. The uplink and supply benches run on
+       the trapezoidal rule, each block draws its PCells in one KLayout run, and the top configuration
+       runs on every core. doc/ci-time.md shows the changed benches' figures before and after.
      - the README's CI record from a quiet clean-clone run
-     - 28.8 minutes met, 167 CPU-minutes missed in run I (31.0 minutes and 180 CPU-minutes in run K), ci_time in signoff/pending
+     - 22.6 minutes met, 142 CPU-minutes missed in run L after three recorded attempts (28.6 to
+       31.0 minutes and 162 to 180 CPU-minutes in runs I to K), ci_time in signoff/pending
    * - R34
      - The plan's delay under 200 ns was looser than the receiver allows, with 21 ns of
        latency_margin left at ss_cold.

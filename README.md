@@ -19,7 +19,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`, sized from the gm/ID
 
 ## Results
 
-The figures below come from run I, `bash .ci/run` on a clean clone of commit aead2d1 with an empty HOME and nothing else running. `signoff/dunlink.toml` and all five block configurations end SIGNOFF PASS, every bench of the top holds all five blocks extracted, and every planted fault is caught. The full table, with each row's figure at each corner, its margin and the netlists it comes from, is in `doc/datasheet.md`, together with the main curves, the pins, the frame timing and the devices chosen. The smallest margins are these:
+The figures below come from run L, `bash .ci/run` on a clean clone of commit 12448e7 with an empty HOME and nothing else running. `signoff/dunlink.toml` and all five block configurations end SIGNOFF PASS, every bench of the top holds all five blocks extracted, and every planted fault is caught. The full table, with each row's figure at each corner, its margin and the netlists it comes from, is in `doc/datasheet.md`, together with the main curves, the pins, the frame timing and the devices chosen. The smallest margins are these:
 
 | row | worst figure (corner) | limit | margin | netlists |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ The figures below come from run I, `bash .ci/run` on a clean clone of commit aea
 | envelope_step_margin (project) | 55.85 mV (ff_hot, 1 V tank) | at least 55 mV | 0.85 mV | all five blocks extracted |
 | envelope_step | 55.85 mV (ff_hot, 1 V tank) | at least 50 mV | 5.85 mV | all five blocks extracted |
 | envdet_step (detector alone) | 57.96 mV (ff_hot) | at least 50 mV | 7.96 mV | extracted detector |
-| open_drain_low_uplink (project) | -0.221 V (ff_hot) | at least -0.3 V | 0.079 V | all five blocks extracted |
+| open_drain_low_uplink (project) | -0.219 V (ff_hot) | at least -0.3 V | 0.081 V | all five blocks extracted |
 | latency_margin (project) | 0.343 us (ss_cold, 1 V tank) | at most 0.45 us | 0.107 us | all five blocks extracted |
 | uplink_step | 6.50 % (ff_hot) | at least 5 % | 1.50 % | all five blocks extracted |
 | main_step | 6.66 % (ff_hot) | at least 5 % | 1.66 % | all five blocks extracted |
@@ -54,7 +54,7 @@ The crossings of the specification's ranges were run once outside CI, before the
 
 The bank, the four bit drivers, the detector, the comparator and the reference are drawn, each block by one short gdstk script in `layout/` from the kit's PCells (`layout/devices.py`, `layout/pcell.py`). `make layout` builds them into `build/gds/` (no GDS is committed), `make layout-png` remakes the pictures below, and `make rules` runs the project's own measurement of LU.b and of the wide-metal spacing rule (`layout/rules.py`) and the kit's antenna deck (`layout/antenna.py`) on each. Every bench of `signoff/dunlink.toml` that holds a drawn block simulates it extracted with its wiring capacitance, and each block also has a configuration of its own with one row on the block alone and a planted fault that changes its layout and schematic alike.
 
-| block | size | area | own row, worst figure in run I |
+| block | size | area | own row, worst figure in run L |
 |---|---|---|---|
 | dunlink_bank | 290.3 x 175.6 um | 50,978 um2 | bank_step 6.54 % (ff_hot), at least 5 % |
 | dunlink_lsdrv (one a bit) | 60.4 x 53.7 um | 3,243 um2 | lsdrv_rise 452 ns (ss_cold), at most 500 ns |
@@ -91,7 +91,7 @@ The bench `benches/lsdrv.sp` drives the drawn driver with the bit-3 line cap and
 | ss_cold | 410.1 ns | 452.0 ns | 1296 ns |
 | ff_hot | 60.7 ns | 73.6 ns | 620 ns |
 
-The extracted and fault figures are those of run I (the fault copy's worst is 1296 ns at ss_cold), and the schematic figures come from `signoff sim signoff/dunlink_lsdrv.toml lsdrv --corner C --schematic -j 1` at commit a645255, which holds the same driver. At ss_cold the rail sits at 2.30 V before the edge and sags to about 1.96 V while the line charges, so half the rail is crossed near the end of the fast diode rise and the row keeps 48 ns of its 500 ns.
+The extracted and fault figures are those of run L (the fault copy's worst is 1296 ns at ss_cold), and the schematic figures come from `signoff sim signoff/dunlink_lsdrv.toml lsdrv --corner C --schematic -j 1` at commit a645255, which holds the same driver. At ss_cold the rail sits at 2.30 V before the edge and sags to about 1.96 V while the line charges, so half the rail is crossed near the end of the fast diode rise and the row keeps 48 ns of its 500 ns.
 
 ### Detector
 
@@ -107,7 +107,7 @@ The comparator sets its hysteresis as an input-referred voltage. A 16/2 um PMOS 
 
 The input pair is four fingers a side in ABBA order in its own well. The diode and mirror loads are two 2/4 um fingers each in ABBA order, and the gain resistor lies turned over below them. The second-stage fingers, the dn pull-down and the decision inverter sit together at the spine end of the NMOS row, and the decision inverter and the steering pair at the spine end of the PMOS row, with an empty pitch on each side of the dn and decide tracks. Every matched row has dummy fingers at its ends. The extracted side_p and side_n carry 25 and 22 fF, and dn 12 fF. A 0.49 pF cap_cmim over the PMOS row holds ibias when a decision kicks the bias gates. The planted fault `tests/faults/comp_hysteresis_current.patch` draws the hysteresis source 0.5/2 um, and comp_hysteresis catches it at every corner (37.6 to 44.5 mV).
 
-The comparator bench takes its trip points from DC sweeps in both directions, at the ref level of a 1 V tank (0.58 V) and of a 3 V tank (1.2 V), with the comparator and the reference extracted. In run I it read:
+The comparator bench takes its trip points from DC sweeps in both directions, at the ref level of a 1 V tank (0.58 V) and of a 3 V tank (1.2 V), with the comparator and the reference extracted. In run L it read:
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ The comparator bench takes its trip points from DC sweeps in both directions, at
 | DC current into inp or inn | 5 fA | 4 fA | 7 pA | at most 1 nA |
 | comp_hysteresis (block alone, ideal inputs) | 9.05 mV | 8.55 mV | 9.85 mV | at most 25 mV |
 
-Over the 30 samples at tt the hysteresis less three sigma is 8.22 mV, against the 4 mV of comparator_hysteresis_low, and the largest trip excursion is 9.9 mV. Each decision kicks ref through the input capacitance, and the downlink bench prints ref's largest step at a decision apart from the hysteresis (ref_kick_mv, 0.14 to 0.82 mV over the corners and amplitudes of run I). With this comparator the receiver's latency fell from 0.429 us in run H to 0.343 us at ss_cold and a 1 V tank.
+Over the 30 samples at tt the hysteresis less three sigma is 8.22 mV, against the 4 mV of comparator_hysteresis_low, and the largest trip excursion is 9.9 mV. Each decision kicks ref through the input capacitance, and the downlink bench prints ref's largest step at a decision apart from the hysteresis (ref_kick_mv, 0.14 to 0.82 mV over the corners and amplitudes of run L). With this comparator the receiver's latency fell from 0.429 us in run H to 0.343 us at ss_cold and a 1 V tank.
 
 ### Reference
 
@@ -140,7 +140,7 @@ make test    # the whole of CI: installs, rebuilds the generated files, signs of
 
 `make sim` installs the Python packages of `requirements.txt`, builds the drawn blocks' GDS and then runs the system bench at tt, because the bench simulates the drawn blocks extracted and a fresh clone holds no GDS. On a fresh clone of commit 7d85e64 with an empty HOME it took 12.1 minutes (11.7 CPU-minutes of user time), most of it the system bench on one core, with a few short comparator runs sharing the machine. It ends with every row of the system bench met at tt, and no bit errors either way. The layouts are built one after another, and `make -j sim` builds them at once.
 
-`make test` runs `bash .ci/run`, which builds the drawn blocks and runs the rule checks on them side by side, then signs off every configuration in `signoff/` that is not a limits file at the same time (the top on all cores but one, each block configuration on one), prints each log whole in a fixed order, and runs the unit tests. Each planted fault rebuilds only the block its patch touches. Run I took 28.8 minutes on 8 cores and 167 CPU-minutes (user time, 10,023 s, and 113 s of system time), with nothing else on the machine. Run J, the same on a clean clone of commit dbefe5f (which adds documents, the datasheet tool's reading of a sampled statistic, the crossings configuration and a layout script change that draws identical GDS), ended green with every figure equal to run I's, in 28.6 minutes and 162 CPU-minutes. Run K, the same on a clean clone of commit 51d928c (a layout script change that draws identical GDS, and a docstring), again ended green with every figure equal, but took 31.0 minutes and 180 CPU-minutes for the same work, with nothing else of ours on the machine. The wall time therefore sits at the 30-minute aim, met in two of the three runs, and the 120 CPU-minutes are missed in all three, so ci_time stays in `signoff/pending`. On 2 cores it would take about 90 minutes, inside CI's 120. The 19 downlink runs of 137 us take about 63 CPU-minutes, the startup bench 25 and the system bench 24. The system bench keeps its 1 ns bound only from 4 us before the uplink word, and the powerdown bench leaves the step to the truncation error once the carrier is gone; `doc/ci-time.md` shows that neither change moved a figure by more than a tenth of its margin. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink and system benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
+`make test` runs `bash .ci/run`, which builds the drawn blocks and runs the rule checks on them side by side, then signs off every configuration in `signoff/` that is not a limits file at the same time (the top on every core, each block configuration on one), prints each log whole in a fixed order, and runs the unit tests. Each planted fault rebuilds only the block its patch touches, and each block draws its PCells in one KLayout run. Run L took 22.6 minutes on 8 cores and 142 CPU-minutes (user time, 8,515 s, and 62 s of system time), with nothing else on the machine, which meets the 30-minute aim and misses the 120 CPU-minutes. The three runs before it (I, J and K, of commits aead2d1, dbefe5f and 51d928c) took 28.6 to 31.0 minutes and 162 to 180 CPU-minutes for the same work, before the uplink and supply benches moved to the trapezoidal rule and the PCells to one KLayout run a block. On 2 cores CI would take about 75 minutes, inside its 120. The 19 downlink runs of 137 us take about 58 CPU-minutes, the startup bench 24 and the system bench 23, and 72 % of the time goes to the kit's PSP model, of which every bench of the top holds 253 transistors, so ci_time stays in `signoff/pending`. `doc/ci-time.md` shows that no step or solver change moved a figure by more than a tenth of its margin, and records what was tried and left. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink, system and supply benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
 
 The project needs:
 

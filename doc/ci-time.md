@@ -4,9 +4,9 @@ CI (`bash .ci/run`) installs the tools, rebuilds the gm/ID tables and the stimul
 
 ## How CI runs now
 
-- `make -j -O layout` builds the drawn blocks at once, one process a block. Each PCell run has its own temporary folder, and each block its own folder under `build/pcells`.
+- `make -j -O layout` builds the drawn blocks at once, one process a block. Each block draws all its PCells in one KLayout run with a temporary folder of its own, into its own folder under `build/pcells`.
 - `make -j -O -k rules` runs the LU.b and wide-metal script and the kit's antenna deck on every block at once. `-k` checks every block even when one fails.
-- Every configuration in `signoff/` that is not a limits file is signed off at the same time, each into `build/signoff/NAME` with its log in `build/ci/NAME.log`. The top configuration gets all cores but one (at least two), and each block configuration one core. The sum is above the core count only while the block configurations run, which takes minutes.
+- Every configuration in `signoff/` that is not a limits file is signed off at the same time, each into `build/signoff/NAME` with its log in `build/ci/NAME.log`. The top configuration gets every core (at least two), and each block configuration one core. The sum is above the core count only while the block configurations run, which takes about six minutes, and without the extra core the top would leave one core idle for the rest of its run.
 - The logs are printed whole, in the order of the file names, each as soon as it and those before it have ended. A configuration that exits non-zero, because it failed or could not run, fails CI.
 - Each block fault rebuilds only the block that its patch touches (`make layout BLOCKS=dunlink_bias`), and bank_tie_origin checks only the bank (`make rules BLOCKS=dunlink_bank`). The comparator's and the driver's faults do the same (`make layout BLOCKS=dunlink_comp`, `BLOCKS=dunlink_lsdrv`).
 
@@ -107,3 +107,53 @@ The bench CPU figures come from a machine that three other workers shared.
 ## Measured
 
 Run I, `bash .ci/run` on a clean clone of commit aead2d1 with an empty HOME and nothing else running, ended green in 28.8 minutes and 167 CPU-minutes of user time, with the rebuilt comparator, the drawn driver and all five blocks extracted. Run J of commit dbefe5f gave the same figures in 28.6 minutes and 162 CPU-minutes, and run K of commit 51d928c the same figures in 31.0 minutes and 180 CPU-minutes. The 30 minutes are met in two of the three runs, and the 120 CPU-minutes in none. From the run folders of run I, the downlink runs took about 63 CPU-minutes, startup 25, system 24, uplink 15, supply 8.5 and the comparator's 33 runs 7.7.
+
+## Third attempt
+
+Run L, `bash .ci/run` on a clean clone of commit 12448e7 with an empty HOME and nothing else running, ended green in 22.6 minutes and 142 CPU-minutes of user time (8,515 s, and 62 s of system time), with 182 tests passed. The top configuration's spec check took 1,071 s against 1,519 s in run K. Every figure of every configuration equals run K's, apart from the uplink and supply figures in the tables below. The 30 minutes are met and the 120 CPU-minutes are missed by 22. Four changes went in:
+
+- The uplink bench runs on the trapezoidal rule at 0.5 ns in place of Gear at 0.25 ns.
+- The supply bench runs on the trapezoidal rule at reltol 1e-3 in place of Gear at 1e-4, which rejected nearly a third of its steps.
+- Each block draws all its PCells in one KLayout run in place of one run a device. The five GDS files compare identical with KLayout's LayoutDiff. `make -j 8 layout` took 5.0 s and 16 s of CPU against 50 s and 158 s, and the faults of the reference, comparator, detector and driver configurations now take 14 to 25 s against 79 to 117 s in run K.
+- The top configuration runs on every core, so no core idles once the block configurations have ended.
+
+Uplink figures, Gear at 0.25 ns (run K) against the trapezoidal rule at 0.5 ns (scratch runs of the deck of run K, then run L, with equal figures):
+
+| figure | row, limit | corner | Gear, 0.25 ns | trapezoidal, 0.5 ns | change | a tenth of the margin |
+|---|---|---|---|---|---|---|
+| step_pct | uplink_step, at least 5 % | tt | 7.72424 | 7.72483 | +0.0006 | 0.27 |
+| | | ss_cold | 9.10378 | 9.10443 | +0.0007 | 0.41 |
+| | | ff_hot | 6.50119 | 6.50171 | +0.0005 | 0.15 |
+| efficiency_pct | link_efficiency, at least 65 % | worst, ff_hot | 86.859 | 86.864 | +0.005 | 2.2 |
+| off_drain_max_v | off_drain_peak, at most 3.3 V | worst, ss_cold | 2.89071 | 2.89069 | -0.00002 | 0.041 |
+| off_drain_min_v | open_drain_low_uplink, at least -0.3 V | tt | -0.200084 | -0.197304 | +0.0028 | 0.010 |
+| | | ss_cold | -0.190157 | -0.191692 | -0.0015 | 0.011 |
+| | | ff_hot | -0.221119 | -0.219364 | +0.0018 | 0.0079 |
+| hv_vgs_max_v | hv_gate_uplink, at most 3.6 V | worst, ff_hot | 2.92297 | 2.92279 | -0.0002 | 0.068 |
+| CPU at tt | | | 214 s | 150 s | -30 % | |
+
+At 1 ns the trapezoidal rule read step_pct 7.905 at tt, 0.18 point high, from the frequency warping of the two resonators, which is why the bench stays at 0.5 ns.
+
+Supply figures on the five samples at tt, Gear at 1e-4 (run K) against the trapezoidal rule at 1e-3 (scratch runs, then run L):
+
+| figure | row, limit | Gear, 1e-4 | trapezoidal, 1e-3 | largest change | a tenth of the margin |
+|---|---|---|---|---|---|
+| gate_max_v | supply_gates_low, at most 0.3 V | 0.0998 to 0.1005 | 0.1007 to 0.1014 | +0.0009 | 0.020 |
+| iddh_ua | supply_bias_off, at most 1 uA | 0.02727 to 0.02767 | 0.02727 to 0.02766 | -0.00002 | 0.097 |
+| tank_vpk | none, 3 V set | 2.973 to 2.977 | 2.994 | +0.021 | |
+| CPU of sample 1 | | 91 s | 43 s | -52 % | |
+
+### Tried and left
+
+- Startup on the trapezoidal rule at 1e-3 cut its CPU by 28 %, and Gear at 1e-3 by 16 %. Both moved enable_us by one 0.1 us step of the keying grid at four of the eleven points (up at tt, ff_hot at low supplies and sample 5, down at ss_cold). A reference run, Gear at reltol 1e-5 and 1 ns, read 1.667 us at tt and 1.938 us at ss_cold. Both new settings give 1.67 us at tt, as the reference does, but 1.84 us at ss_cold, one step below it. The worst figure of enable_time_goal (at most 2 us) would then fall from 1.938 to 1.843 us, which is more than a tenth of its margin and on the optimistic side, so the bench stays on Gear at 1e-4.
+- A 0.1 mV step in the comparator's DC sweeps in place of 0.05 mV cut its runs from about 11.7 to 9.3 s and moved hysteresis_low from 8.221 to 8.199 mV. The sweep step sets the resolution of every trip point, and the saving is 1.3 CPU-minutes, so it was left at 0.05 mV.
+- The system bench's uplink word at 0.5 ns in place of 1 ns read step_pct 6.494 in place of 6.659 at ff_hot (scratch run of the deck of run K), so the 1 ns bound reads main_step 0.17 point high, inside the 0.3 point that the bench's comment gives. main_step still holds with 1.49 points to spare. The run took 692 s in place of about 500 s, which over three corners would add about 10 CPU-minutes and three minutes to the longest run of CI, so the bound stays at 1 ns.
+- vntol at 1e-5 and 1e-4, and abstol at 1e-10, left the downlink's Newton iterations at 3.0 a time point.
+
+### Where the CPU goes
+
+In a 20 us cut of the downlink deck at tt (`perf record`, one thread), 72 % of the time is the kit's PSP model: 53 % in its evaluation, 16 % in the pow, log and exp calls of the C library, nearly all made by the model, and 3.5 % in loading its Jacobian and right-hand side. The matrix load takes 83 % of the analysis time, the KLU factorisation 9 % and the solves 2 %. Every bench of the top holds 253 PSP transistors: 60 in the bank, whose 30 two-finger switches are extracted as one device a finger, 80 in the four drivers, 42 in the detector, 37 in the reference and 34 in the comparator. Each time point takes 3.0 Newton iterations, and the step sits on the bound that each bench's comment justifies.
+
+So the CPU is the number of benches and corners, times their time points, times 253 evaluations of about 4 us each. In run L the 19 downlink runs took about 58 CPU-minutes, startup 24, system 23, uplink 8, the comparator's 33 runs 7, model_ber 5, supply 4, model 3.5 and powerdown 2.6 (from the run folders, so a little high where runs shared a core). The downlink alone runs a 137 us frame that the architecture fixes, at a 3 ns bound that a tenth of envelope_step_margin's 0.85 mV does not let grow (2.5 ns at 1e-4 against 3 ns at 1e-3 moved env_step_mv by up to 0.22 mV). Its 19 runs are set by the locked rows (three corners at three amplitudes, ten samples).
+
+With every row, corner and sample kept, every bench holding five extracted blocks, and no step moved by more than a tenth of a margin, we found no change that takes the remaining 22 CPU-minutes out. The two largest we know of both break one of these: holding the four idle drivers' output in place of the drivers in the downlink bench would save about 18 CPU-minutes, and the startup bench on the trapezoidal rule about 7. ci_time stays in `signoff/pending` after three recorded attempts, with run L's 142 CPU-minutes as its best figure.
