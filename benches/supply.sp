@@ -39,8 +39,8 @@ xdut tank_p tank_n vddl vddh 0 en code0 code1 code2 code3 data rx dunlink
 crx rx 0 50f
 
 * KLU left every figure as it was to four digits at tt, ss_cold and ff_hot. Gear at reltol 1e-4
-* rejected nearly a third of its steps and damped the tank to 2.973 V. The trapezoidal rule at
-* 1e-3 holds it at 2.994 V in half the time, and moved gate_max_v by 0.9 mV and iddh_ua by less
+* rejected nearly a third of its steps and damped the tank to 2.973 to 2.977 V. The trapezoidal rule
+* at 1e-3 holds it at 2.994 V in half the time, and moved gate_max_v by 0.9 mV and iddh_ua by less
 * than 0.0001 uA on the five samples.
 .options klu method=trap reltol=1e-3
 .tran 2.5n {tstop} 0 2.5n

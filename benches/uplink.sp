@@ -53,7 +53,8 @@ crx rx 0 50f
 * Gear at 2.5 ns steps adds enough numerical loss to the two Q = 90 resonators to read the code-8
 * step 2.7 points high on the bare link, so the trapezoidal rule is used. At 0.5 ns it read every
 * figure within 0.006 point and 3 mV of Gear at 0.25 ns at tt, ss_cold and ff_hot, while at 1 ns
-* its frequency warping read the step 0.18 point high. KLU moved no figure by more than 0.4 mV.
+* its frequency warping read the step 0.18 point high. KLU moved no figure by more than 0.4 mV or
+* 0.001 point.
 .options klu method=trap
 .tran 0.5n {tstop} 0 0.5n
 
