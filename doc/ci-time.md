@@ -148,7 +148,7 @@ Supply figures on the five samples at tt, Gear at 1e-4 (run K) against the trape
 - Startup on the trapezoidal rule at 1e-3 cut its CPU by 28 %, and Gear at 1e-3 by 16 %. Both moved enable_us by one 0.1 us step of the keying grid at four of the eleven points (up at tt, ff_hot at low supplies and sample 5, down at ss_cold). A reference run, Gear at reltol 1e-5 and 1 ns, read 1.667 us at tt and 1.938 us at ss_cold. Both new settings give 1.67 us at tt, as the reference does, but 1.84 us at ss_cold, one step below it. The worst figure of enable_time_goal (at most 2 us) would then fall from 1.938 to 1.843 us, which is more than a tenth of its margin and on the optimistic side, so the bench stays on Gear at 1e-4.
 - A 0.1 mV step in the comparator's DC sweeps in place of 0.05 mV cut its runs from about 11.7 to 9.3 s and moved hysteresis_low from 8.221 to 8.199 mV. The sweep step sets the resolution of every trip point, and the saving is 1.3 CPU-minutes, so it was left at 0.05 mV.
 - The system bench's uplink word at 0.5 ns in place of 1 ns read step_pct 6.494 in place of 6.659 at ff_hot (scratch run of the deck of run K), so the 1 ns bound reads main_step 0.17 point high, inside the 0.3 point that the bench's comment gives. main_step still holds with 1.49 points to spare. The run took 692 s in place of about 500 s, which over three corners would add about 10 CPU-minutes and three minutes to the longest run of CI, so the bound stays at 1 ns.
-- vntol at 1e-5 and 1e-4, and abstol at 1e-10, left the downlink's Newton iterations at 3.0 a time point.
+- vntol at 1e-5 and 1e-4, abstol at 1e-10, and reltol at 2e-3 and 5e-3 each left the downlink's Newton iterations at 3.0 a time point (20 us cuts at tt).
 
 ### Where the CPU goes
 
