@@ -280,8 +280,9 @@ wrdata rhigh_noise.txt onoise_spectrum inoise_spectrum
 
 def comparator_deck(common_mode, analysis, offset=0.0):
     """The comparator biased from the bias block, whose detector output carries the detector's gate
-    bias unit that stays on after the pre-charge. Its inputs are fed through low, noiseless resistors, so that the detector's
-    output filter and resistor noise are counted once, in the detector run."""
+    bias unit that stays on after the pre-charge. Its inputs are fed through low, noiseless
+    resistors, so that the detector's output filter and resistor noise are counted once, in the
+    detector run."""
     return f"""
 
 .param vcm = {common_mode}

@@ -8,6 +8,7 @@ import gdstk
 from devices import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
                      THICKGATEOX, TOPMETAL1, VIA1, VIA2, VIA3, box, draw, label, top_via,
                      via_stack, write)
+from rows import hline, vline
 
 BLOCK = "dunlink_envdet"
 
@@ -46,7 +47,6 @@ MOS = {
 CHANNEL = 4.6           # half width of the spine channel on the axis
 GAP = 0.6               # active to active inside a row
 PITCH = 0.5             # track pitch, Metal2 0.2 wide
-WIRE = 0.2
 STUB = 0.16
 HEAD = 0.51             # gate contact centre below the active
 FIRST_BELOW = 1.1       # first gate track below the active
@@ -62,14 +62,6 @@ UNIT_GAP = 1.1
 REF_GAP = 4.4           # between columns 1 and 2, where the ref strip leaves the array
 MIM_MARGIN = 0.6
 PLATE_INSET = 0.31      # top plate inside the MIM
-
-
-def hline(top, layer, x0, x1, y):
-    box(top, layer, min(x0, x1) - 0.2, y - WIRE / 2, max(x0, x1) + 0.2, y + WIRE / 2)
-
-
-def vline(top, layer, x, y0, y1, width=WIRE):
-    box(top, layer, x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2)
 
 
 class Row:
