@@ -8,7 +8,7 @@ Rows R10 to R18 came from a review of the first circuit, rows R19 to R30 from a 
 finished specification before the receive path was drawn, and rows R31 to R38 from a review of the
 drawn receive path. "Now" gives the state of the covering rows at tt, ss_cold and ff_hot, in run C of
 the README for rows R1 to R18, in run H for rows R19 to R30 and in run I for rows R31 to R38, where
-R33 gives run L.
+R33 gives runs L and M.
 
 .. list-table::
    :header-rows: 1
@@ -284,8 +284,9 @@ R33 gives run L.
        the trapezoidal rule, each block draws its PCells in one KLayout run, and the top configuration
        runs on every core. doc/ci-time.md shows the changed benches' figures before and after.
      - the README's CI record from a quiet clean-clone run
-     - 22.6 minutes met, 142 CPU-minutes missed in run L after three recorded attempts (28.6 to
-       31.0 minutes and 162 to 180 CPU-minutes in runs I to K), ci_time in signoff/pending
+     - 22.3 minutes met, 142 CPU-minutes missed in run M (22.6 and 142 in run L) after three
+       recorded attempts (28.6 to 31.0 minutes and 162 to 180 CPU-minutes in runs I to K), ci_time
+       in signoff/pending
    * - R34
      - The plan's delay under 200 ns was looser than the receiver allows, with 21 ns of
        latency_margin left at ss_cold.

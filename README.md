@@ -140,7 +140,7 @@ make test    # the whole of CI: installs, rebuilds the generated files, signs of
 
 `make sim` installs the Python packages of `requirements.txt`, builds the drawn blocks' GDS and then runs the system bench at tt, because the bench simulates the drawn blocks extracted and a fresh clone holds no GDS. On a fresh clone of commit 7d85e64 with an empty HOME it took 12.1 minutes (11.7 CPU-minutes of user time), most of it the system bench on one core, with a few short comparator runs sharing the machine. It ends with every row of the system bench met at tt, and no bit errors either way. The layouts are built one after another, and `make -j sim` builds them at once.
 
-`make test` runs `bash .ci/run`, which builds the drawn blocks and runs the rule checks on them side by side, then signs off every configuration in `signoff/` that is not a limits file at the same time (the top on every core, each block configuration on one), prints each log whole in a fixed order, and runs the unit tests. Each planted fault rebuilds only the block its patch touches, and each block draws its PCells in one KLayout run. Run L took 22.6 minutes on 8 cores and 142 CPU-minutes (user time, 8,515 s, and 62 s of system time), with nothing else on the machine, which meets the 30-minute aim and misses the 120 CPU-minutes. The three runs before it (I, J and K, of commits aead2d1, dbefe5f and 51d928c) took 28.6 to 31.0 minutes and 162 to 180 CPU-minutes for the same work, before the uplink and supply benches moved to the trapezoidal rule and the PCells to one KLayout run a block. On 2 cores CI would take about 75 minutes, inside its 120. In run L the 19 downlink runs of 137 us took about 58 CPU-minutes, the startup bench 24 and the system bench 23, and a profile of the downlink deck puts 72 % of the time in the kit's PSP model, of which every bench of the top holds 253 transistors, so ci_time stays in `signoff/pending`. `doc/ci-time.md` shows that no step or solver change moved a figure by more than a tenth of its margin, and records what was tried and left. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink, system and supply benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
+`make test` runs `bash .ci/run`, which builds the drawn blocks and runs the rule checks on them side by side, then signs off every configuration in `signoff/` that is not a limits file at the same time (the top on every core, each block configuration on one), prints each log whole in a fixed order, and runs the unit tests. Each planted fault rebuilds only the block its patch touches, and each block draws its PCells in one KLayout run. Run M, the last, on a clean clone of commit 1948b7c (which adds documents, bench comments and a layout script change that draws identical GDS to the commit of run L), took 22.3 minutes on 8 cores and 142 CPU-minutes (user time, 8,515 s, and 62 s of system time), with nothing else on the machine, and every figure equal to run L's. That meets the 30-minute aim and misses the 120 CPU-minutes. Run L took 22.6 minutes and the same CPU time. The three runs before it (I, J and K, of commits aead2d1, dbefe5f and 51d928c) took 28.6 to 31.0 minutes and 162 to 180 CPU-minutes for the same work, before the uplink and supply benches moved to the trapezoidal rule and the PCells to one KLayout run a block. On 2 cores CI would take about 75 minutes, inside its 120. In run L the 19 downlink runs of 137 us took about 58 CPU-minutes, the startup bench 24 and the system bench 23, and a profile of the downlink deck puts 72 % of the time in the kit's PSP model, of which every bench of the top holds 253 transistors, so ci_time stays in `signoff/pending`. `doc/ci-time.md` shows that no step or solver change moved a figure by more than a tenth of its margin, and records what was tried and left. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink, system and supply benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
 
 The project needs:
 

@@ -110,7 +110,7 @@ Run I, `bash .ci/run` on a clean clone of commit aead2d1 with an empty HOME and 
 
 ## Third attempt
 
-Run L, `bash .ci/run` on a clean clone of commit 12448e7 with an empty HOME and nothing else running, ended green in 22.6 minutes and 142 CPU-minutes of user time (8,515 s, and 62 s of system time), with 182 tests passed. The top configuration's spec check took 1,071 s against 1,519 s in run K. Every figure of every configuration equals run K's, apart from the uplink and supply figures in the tables below. The 30 minutes are met and the 120 CPU-minutes are missed by 22. Four changes went in:
+Run L, `bash .ci/run` on a clean clone of commit 12448e7 with an empty HOME and nothing else running, ended green in 22.6 minutes and 142 CPU-minutes of user time (8,515 s, and 62 s of system time), with 182 tests passed. The top configuration's spec check took 1,071 s against 1,519 s in run K. Every figure of every configuration equals run K's, apart from the uplink and supply figures in the tables below. The 30 minutes are met and the 120 CPU-minutes are missed by 22. Run M, the same on a clean clone of commit 1948b7c (documents, bench comments and a layout script change that draws identical GDS), gave every figure equal to run L's in 22.3 minutes and 142 CPU-minutes. Four changes went in:
 
 - The uplink bench runs on the trapezoidal rule at 0.5 ns in place of Gear at 0.25 ns.
 - The supply bench runs on the trapezoidal rule at reltol 1e-3 in place of Gear at 1e-4, which rejected nearly a third of its steps.

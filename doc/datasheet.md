@@ -197,4 +197,4 @@ The rate underflows to 0 in floating point, so the bench prints it in decades as
 - No periodic noise analysis, so the detector's noise while it conducts in the carrier's peaks is estimated from its quiescent operating point.
 - The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI, and every block met its limits there (`doc/crossings.md`).
 - The crossings were run before the receive path was drawn, and the comparator bench was run there again after the comparator was rebuilt.
-- CI took 142 CPU-minutes in run L against the project's aim of 120 (ci_time, in signoff/pending).
+- CI took 142 CPU-minutes in runs L and M against the project's aim of 120 (ci_time, in signoff/pending).
