@@ -229,3 +229,16 @@ def tank_against_coupling(bank_admittance, couplings, tank_at_first, link=Link()
     per_volt = [abs(solve(k, bank_admittance, link).tank_voltage) for k in couplings]
     drive = tank_at_first / per_volt[0]
     return [min(TANK_RANGE[1], drive * value) for value in per_volt]
+
+
+# CODE SEARCH
+def tank_dip(bank, code, k, link=Link()):
+    """Change of the tank amplitude from code 0 to code, as a fraction, negative for a dip."""
+    reference = abs(solve(k, bank.admittance(0), link).tank_voltage)
+    return abs(solve(k, bank.admittance(code), link).tank_voltage) / reference - 1
+
+
+def best_code(bank, k, link=Link()):
+    """Largest code whose tank dip stays within half the ASK depth."""
+    codes = range(2 ** len(UNIT_WEIGHTS))
+    return max(code for code in codes if -tank_dip(bank, code, k, link) <= ASK_DEPTH / 2)

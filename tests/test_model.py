@@ -233,3 +233,31 @@ def test_bench_needs_the_corner_supply(monkeypatch):
     assert depth_bench.corner_value("vdd") == 1.08
     monkeypatch.delenv("SIGNOFF_K", raising=False)
     assert depth_bench.corner_value("k", 0.17) == 0.17
+
+
+def nominal_bank():
+    return model.Bank(model.Unit(cap=0.606e-12, cap_resistance=2.0, on_resistance=384.0,
+                                 off_capacitance=8.5e-15, off_resistance=2e9))
+
+
+def test_tank_dip_is_zero_at_code_0_and_falls_with_code():
+    bank = nominal_bank()
+    dips = [model.tank_dip(bank, code, 0.17) for code in range(16)]
+    assert dips[0] == 0
+    assert all(b < a for a, b in zip(dips, dips[1:]))
+    assert dips[15] == pytest.approx(-0.119, abs=0.002)
+
+
+def test_best_code_keeps_the_dip_within_half_the_ask_depth():
+    bank = nominal_bank()
+    assert model.best_code(bank, 0.17) == 13
+    assert model.best_code(bank, 0.04) == 7
+    for k in (0.04, 0.08, 0.12, 0.17):
+        code = model.best_code(bank, k)
+        assert -model.tank_dip(bank, code, k) <= model.ASK_DEPTH / 2
+        if code < 15:
+            assert -model.tank_dip(bank, code + 1, k) > model.ASK_DEPTH / 2
+
+
+def test_best_code_with_an_ideal_bank_of_tiny_caps_is_15():
+    assert model.best_code(model.Bank(ideal_unit(cap=1e-15)), 0.17) == 15
