@@ -6,13 +6,13 @@ LAYOUTS := $(BLOCKS:%=layout-%)
 RULES := $(BLOCKS:%=rules-%)
 
 .PHONY: all sim install test unit signoff gmid stimulus link clean rules layout layout-png crossings \
-	sweep-depth sweep-ber datasheet $(LAYOUTS) $(RULES)
+	sweep-depth sweep-ber datasheet cosim $(LAYOUTS) $(RULES)
 
 all: unit
 
 # Main job: the whole exchange at the typical corner. A fresh clone holds no GDS, and the bench
 # simulates the drawn blocks extracted, so the layouts are built first.
-sim: install stimulus
+sim: install stimulus cosim
 	$(MAKE) --no-print-directory layout
 	signoff sim $(CONFIG) system --corner tt
 
@@ -26,7 +26,7 @@ test:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus
+signoff: stimulus cosim
 	signoff run $(CONFIG)
 
 gmid:
@@ -39,6 +39,15 @@ benches/frames.inc: benches/manchester.py
 
 link:
 	$(PYTHON) tools/link.py
+
+# The frame logic's RTL compiled for d_cosim, which the system and codesearch benches load
+LOGIC := $(wildcard logic/*.sv)
+
+cosim: build/logic/dunlink_logic.vvp
+
+build/logic/dunlink_logic.vvp: $(LOGIC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s dunlink_logic -o $@ $(LOGIC)
 
 # Own LU.b and wide-metal spacing, and the kit's antenna deck, on every drawn block
 # (make -j runs the blocks at once, BLOCKS=dunlink_bank names one)
