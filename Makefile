@@ -6,7 +6,7 @@ LAYOUTS := $(BLOCKS:%=layout-%)
 RULES := $(BLOCKS:%=rules-%)
 
 .PHONY: all sim install test unit signoff gmid stimulus link clean rules layout layout-png crossings \
-	sweep-depth sweep-ber datasheet cosim $(LAYOUTS) $(RULES)
+	sweep-depth sweep-ber datasheet cosim logic $(LAYOUTS) $(RULES)
 
 all: unit
 
@@ -48,6 +48,12 @@ cosim: build/logic/dunlink_logic.vvp
 build/logic/dunlink_logic.vvp: $(LOGIC)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s dunlink_logic -o $@ $(LOGIC)
+
+# The frame logic's Icarus bench, then the logic through the stock flow with its DRC, antenna,
+# slack and size figures
+logic:
+	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/flow.py
 
 # Own LU.b and wide-metal spacing, and the kit's antenna deck, on every drawn block
 # (make -j runs the blocks at once, BLOCKS=dunlink_bank names one)
