@@ -6,13 +6,13 @@ LAYOUTS := $(BLOCKS:%=layout-%)
 RULES := $(BLOCKS:%=rules-%)
 
 .PHONY: all sim install test unit signoff gmid stimulus link clean rules layout layout-png crossings \
-	sweep-depth sweep-ber datasheet cosim logic $(LAYOUTS) $(RULES)
+	sweep-depth sweep-ber datasheet logic $(LAYOUTS) $(RULES)
 
 all: unit
 
 # Main job: the whole exchange at the typical corner. A fresh clone holds no GDS, and the bench
 # simulates the drawn blocks extracted, so the layouts are built first.
-sim: install stimulus cosim
+sim: install stimulus
 	$(MAKE) --no-print-directory layout
 	signoff sim $(CONFIG) system --corner tt
 
@@ -26,7 +26,7 @@ test:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus cosim
+signoff: stimulus
 	signoff run $(CONFIG)
 
 gmid:
@@ -39,15 +39,6 @@ benches/frames.inc: benches/manchester.py
 
 link:
 	$(PYTHON) tools/link.py
-
-# The frame logic's RTL compiled for d_cosim, which the system and codesearch benches load
-LOGIC := $(wildcard logic/*.sv)
-
-cosim: build/logic/dunlink_logic.vvp
-
-build/logic/dunlink_logic.vvp: $(LOGIC)
-	@mkdir -p $(@D)
-	iverilog -g2012 -s dunlink_logic -o $@ $(LOGIC)
 
 # The frame logic's Icarus bench, then the logic through the stock flow with its DRC, antenna,
 # slack and size figures

@@ -44,11 +44,12 @@ def downlink_file(path, word=m.WORD, latency=0.3e-6, invert=False, idle_rx=None,
     path.write_text("\n".join(lines) + "\n")
 
 
-def uplink_file(path, ratios=None, word=m.WORD, bit_time=m.BIT_TIME, t_up=4e-6):
+def uplink_file(path, ratios=None, word=m.WORD):
     """Primary current whose amplitude is higher by a ratio while data is high."""
     ratios = ratios or {}
     levels = m.halves(m.word_bits(word))
-    half = bit_time / 2
+    half = m.BIT_TIME / 2
+    t_up = 4e-6
     end = t_up + len(levels) * half + 1e-6
     lines = ["time iprim"]
     dt = 1 / m.CARRIER_HZ / 40
@@ -148,35 +149,6 @@ def test_uplink_wrong_word(tmp_path):
     path = tmp_path / "uplink.txt"
     t_up = uplink_file(path, word=m.WORD ^ 0xFFFF)
     assert m.decode_uplink(m.read_waveform(path, ["iprim"]), t_up)["uplink_errors"] == m.WORD_BITS
-
-
-def test_uplink_through_encoder(tmp_path):
-    send_edge = 4e-6
-    t_up = send_edge + m.CARRIER_PERIOD / 2
-    uplink_file(tmp_path / "uplink.txt", {3: 1.04}, bit_time=m.ENCODER_BIT_TIME, t_up=t_up)
-    result = run_post(tmp_path, "--encoder", str(send_edge))
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.split("\n")
-    assert "uplink_errors = 0" in lines
-    assert "step_pct = 4" in lines
-
-
-def test_encoder_bits_change_at_mid_bit():
-    send, data = m.encoder_points([1, 0, 0, 1], "{vdd}")
-    start = m.CARRIER_PERIOD / 2
-    rising = [t for (t, v), (_, w) in zip(data, data[1:]) if v == 0 and w == "{vdd}"]
-    falling = [t for (t, v), (_, w) in zip(data, data[1:]) if v == "{vdd}" and w == 0]
-    assert rising[0] == pytest.approx(m.PMIC_DELAY)
-    assert rising[1] == pytest.approx(start + 2.5 * m.ENCODER_BIT_TIME + m.PMIC_DELAY)
-    assert falling[0] == pytest.approx(start + 0.5 * m.ENCODER_BIT_TIME + m.PMIC_DELAY)
-    end = start + 4 * m.ENCODER_BIT_TIME + m.CARRIER_PERIOD / 2
-    assert send[-2][0] == pytest.approx(end)
-    assert falling[-1] == pytest.approx(end + m.PMIC_DELAY)
-
-
-def test_encoder_and_uplink_exclusive(tmp_path):
-    result = run_post(tmp_path, "--uplink", "1e-6", "--encoder", "1e-6")
-    assert result.returncode != 0
 
 
 # BAD INPUT
