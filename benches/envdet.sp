@@ -39,7 +39,7 @@ bready ready_s 0 v = v(delay) / v(vddl) * {vddh}
 rready ready_s ready 1k
 
 * DETECTOR, WITH THE TOP'S WIRE LOADS ON ITS OUTPUTS
-xdut tank_p tank_n env ref ibias ibboost ready enh enhb vddh 0 dunlink_envdet
+xdut tank_p tank_n env ref ibias ibboost ready enh enhb 0 vddh 0 dunlink_envdet
 cwire_env env 0 10f
 cwire_ref ref 0 10f
 

@@ -186,7 +186,7 @@ vsuph vddh 0 {vddh}
 
 RECEIVE_PATH = """
 xbias en ibdet ibboost ibcomp ready enh enhb loop loop vddl vddh 0 dunlink_bias
-xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb vddh 0 dunlink_envdet
+xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb 0 vddh 0 dunlink_envdet
 xcomp env ref rx ibcomp en enhb vddl vddh 0 dunlink_comp
 * wire loads of the top
 cwire_tank_p tank_p 0 100f

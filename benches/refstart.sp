@@ -23,7 +23,7 @@ cwire_ready ready 0 10f
 rload_p tank_p 0 1089
 rload_n tank_n 0 1089
 vsdet ibdet ibias_det 0
-xenvdet tank_p tank_n env ref ibias_det ibboost ready enh enhb vddh 0 dunlink_envdet
+xenvdet tank_p tank_n env ref ibias_det ibboost ready enh enhb 0 vddh 0 dunlink_envdet
 vscomp ibias_comp ibcomp 0
 xcomp env ref rx_data ibias_comp en enhb vddl vddh 0 dunlink_comp
 cwire_env env 0 10f

@@ -37,7 +37,7 @@ crx rx_data 0 50f
 
 * RECEIVE PATH
 xbias en ibdet ibboost ibcomp ready enh enhb loop loop vddl_bias vddh_bias 0 dunlink_bias
-xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb vddh_envdet 0 dunlink_envdet
+xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb 0 vddh_envdet 0 dunlink_envdet
 xcomp env ref rx_data ibcomp en enhb vddl_comp vddh_comp 0 dunlink_comp
 
 * UPLINK

@@ -34,7 +34,7 @@ ren en_s en 1k
 xbias en ibdet_s ibboost ibcomp_s ready enh enhb loop loop vddl vddh 0 dunlink_bias
 vsense_det ibdet_s ibdet 0
 vsense_comp ibcomp ibcomp_s 0
-xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb vddh 0 dunlink_envdet
+xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb 0 vddh 0 dunlink_envdet
 xcomp env ref rx ibcomp en enhb vddl vddh 0 dunlink_comp
 crx rx 0 50f
 

@@ -2,7 +2,7 @@
 
 * RECEIVE PATH
 xbias en ibdet ibboost ibcomp ready enh enhb loop loop vddl vddh vss dunlink_bias
-xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb vddh vss dunlink_envdet
+xenvdet tank_p tank_n env ref ibdet ibboost ready enh enhb vss vddh vss dunlink_envdet
 xcomp env ref rx_data ibcomp en enhb vddl vddh vss dunlink_comp
 
 * UPLINK

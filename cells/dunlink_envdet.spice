@@ -1,4 +1,4 @@
-.subckt dunlink_envdet tank_p tank_n env ref ibias ibboost ready enh enhb vddh vss
+.subckt dunlink_envdet tank_p tank_n env ref ibias ibboost ready enh enhb refhold vddh vss
 
 * GATE BIAS
 * During the pre-charge four units take 4 uA from the bias block, so that the gate bias charges the
@@ -67,7 +67,8 @@ xcfilt2 env vss cap_cmim w=18.26u l=18.26u
 xcfilt3 env vss cap_cmim w=18.26u l=18.26u
 
 * SLOW REFERENCE
-xrslow env ref vss rppd w=0.5u l=90.55u b=31 $ 1.5 Mohm (2920 um in 32 legs)
+xrslow1 env envhalf vss rppd w=0.5u l=90.55u b=15 $ 1.5 Mohm in two halves of 16 legs (2920 um in all)
+xrslow2 refhalf ref vss rppd w=0.5u l=90.55u b=15
 xcslow1 ref vss cap_cmim w=18.26u l=18.26u $ 10 pF in twenty units
 xcslow2 ref vss cap_cmim w=18.26u l=18.26u
 xcslow3 ref vss cap_cmim w=18.26u l=18.26u
@@ -88,6 +89,19 @@ xcslow17 ref vss cap_cmim w=18.26u l=18.26u
 xcslow18 ref vss cap_cmim w=18.26u l=18.26u
 xcslow19 ref vss cap_cmim w=18.26u l=18.26u
 xcslow20 ref vss cap_cmim w=18.26u l=18.26u
+
+* REFERENCE HOLD
+* refhold high opens the switch while the code search tries a code, and ref stays on its caps.
+* The switch sits between the resistor's halves because each end of a half carries about 70 fF.
+* At either end of the whole resistor 0.14 pF at env would be shared with ref at one edge (1.4% of
+* env - ref), while in the middle only 70 fF at the mean of the two is.
+* The dummy's gate comes from a second inverter, so that both gates swing between the same rails.
+xmrefswitch envhalf switchgate refhalf vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ under 9 kohm with ref up to 1.25 V, 0.6% of the resistor
+xmrefdummy refhalf dummygate refhalf vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum width, as about half the switch's charge goes to the env half
+xmswitchgate_p switchgate refhold vddh vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum at the rated lengths, leakage only when idle
+xmswitchgate_n switchgate refhold vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdummygate_p dummygate switchgate vddh vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdummygate_n dummygate switchgate vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PRE-CHARGE TIMER
 * A third of a gate bias unit discharges the timer cap from VDDH once enabled, and the pre-charge

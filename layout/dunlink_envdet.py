@@ -17,6 +17,7 @@ CELLS = {
     "n4": ("nmosHV", "w=4u,l=0.6u,ng=1"),
     "n1": ("nmosHV", "w=1u,l=0.6u,ng=1"),
     "n05": ("nmosHV", "w=0.5u,l=0.6u,ng=1"),
+    "n03": ("nmosHV", "w=0.3u,l=0.6u,ng=1"),
     "n15l": ("nmosHV", "w=1.5u,l=10u,ng=1"),
     "n05l": ("nmosHV", "w=0.5u,l=10u,ng=1"),
     "p4": ("pmosHV", "w=4u,l=0.5u,ng=1"),
@@ -26,7 +27,7 @@ CELLS = {
     "p1l": ("pmosHV", "w=1u,l=10u,ng=1"),
     "rbias": ("rhigh", "w=0.5u,l=13.6u,b=5"),
     "rshort": ("rppd", "w=0.5u,l=23.83u,b=3"),
-    "rslow": ("rppd", "w=0.5u,l=90.55u,b=31"),
+    "rslow": ("rppd", "w=0.5u,l=90.55u,b=15"),
     "cin": ("cmim", "w=15.3u,l=15.3u"),
     "cgnd": ("cmim", "w=5.8u,l=5.8u"),
     "cdrain": ("cmim", "w=18u,l=18u"),
@@ -38,13 +39,13 @@ CELLS = {
 
 # (cell, width, length) of each transistor kind
 MOS = {
-    "n4": (4.0, 0.6), "n1": (1.0, 0.6), "n05": (0.5, 0.6), "n15l": (1.5, 10.0),
+    "n4": (4.0, 0.6), "n1": (1.0, 0.6), "n05": (0.5, 0.6), "n03": (0.3, 0.6), "n15l": (1.5, 10.0),
     "n05l": (0.5, 10.0), "p4": (4.0, 0.5), "p4l": (4.0, 1.0), "p1": (1.0, 0.5),
     "p05": (0.5, 0.5), "p1l": (1.0, 10.0),
 }
 
 # ROUTING GRID
-CHANNEL = 4.6           # half width of the spine channel on the axis
+CHANNEL = 5.85          # half width of the spine channel on the axis
 GAP = 0.6               # active to active inside a row
 PITCH = 0.5             # track pitch, Metal2 0.2 wide
 STUB = 0.16
@@ -53,7 +54,8 @@ FIRST_BELOW = 1.1       # first gate track below the active
 FIRST_ABOVE = 0.6       # first source-drain track above the widest active
 
 SPINES = ["vss", "ibias", "ibboost", "biasdiode", "boostsink", "hold", "drain", "boostdrain", "early", "earlyb",
-          "timer", "readyb", "average", "ref", "env", "enhb", "enh", "ready"]
+          "timer", "readyb", "average", "ref", "refhalf", "env", "envhalf", "enhb", "enh", "ready", "refhold",
+          "switchgate", "dummygate"]
 SPINE_X = {net: PITCH * (k - (len(SPINES) - 1) / 2) for k, net in enumerate(SPINES)}
 
 # ARRAY
@@ -260,21 +262,26 @@ def main():
                ("n05", "off_hold", "hold", "enhb", "vss"),
                ("n05", "off_boost", "boostdrain", "enhb", "vss"),
                ("n1", "sink_on", "hold", "early", "boostsink")]
-    n1_right = [("n1", "short_n", "hold", "early", "ref"),
+    n1_right = [("n05", "refswitch", "envhalf", "switchgate", "refhalf"),
+                ("n03", "refdummy", "refhalf", "dummygate", "refhalf"),
+                ("n1", "short_n", "hold", "early", "ref"),
                 ("n1", "average_n", "hold", "readyb", "average"),
                 ("n05", "rdy_n", "readyb", "ready", "vss"),
                 ("n05", "early2_n", "early", "earlyb", "vss"),
                 ("n05l", "early1_n", "earlyb", "timer", "vss"),
                 ("n1", "bias_on", "biasdiode", "early", "ibias"),
-                ("n1", "boost_in", "ibias", "early", "ibboost")]
-    n1_below = ["enhb", "early", "readyb", "ready", "earlyb", "timer", "ibias"]
+                ("n1", "boost_in", "ibias", "early", "ibboost"),
+                ("n05", "switchgate_n", "switchgate", "refhold", "vss"),
+                ("n05", "dummygate_n", "dummygate", "switchgate", "vss")]
+    n1_below = ["enhb", "early", "readyb", "ready", "earlyb", "timer", "ibias", "dummygate", "switchgate",
+                "refhold"]
     n1_above = ["timer", "ibias", "ibboost", "biasdiode", "drain", "hold", "boostdrain", "boostsink", "ref", "average",
-                "readyb", "early", "earlyb"]
+                "readyb", "early", "earlyb", "refhalf", "envhalf", "switchgate", "dummygate"]
     y0 = y + FIRST_BELOW + PITCH * (len(n1_below) - 1) + 0.5
     n1 = Row(top, cells, y0, n1_left, n1_right, "vss")
     n1_rail = n1.route(n1_below, n1_above)
     n1.oxide()
-    n1_tie_end = n1.rail_tie(-CHANNEL - 45.0, CHANNEL + 30.0)
+    n1_tie_end = n1.rail_tie(-CHANNEL - 45.0, CHANNEL + 40.0)
     y = n1_rail + 1.6
 
     # PMOS ROW
@@ -287,10 +294,12 @@ def main():
     p_right = [("p1", "average_p", "hold", "ready", "average"),
                ("p1", "short_p", "hold", "earlyb", "ref"),
                ("p1", "early2_p", "vddh", "earlyb", "early"),
-               ("p1l", "early1_p", "vddh", "timer", "earlyb")]
-    p_below = ["drain", "enhb", "enh", "ready", "earlyb", "timer"]
+               ("p1l", "early1_p", "vddh", "timer", "earlyb"),
+               ("p05", "switchgate_p", "vddh", "refhold", "switchgate"),
+               ("p05", "dummygate_p", "vddh", "switchgate", "dummygate")]
+    p_below = ["drain", "enhb", "enh", "ready", "earlyb", "timer", "switchgate", "refhold"]
     p_above = ["supply", "drain", "boostdrain", "timer", "readyb", "hold", "average", "ref",
-               "early", "earlyb"]
+               "early", "earlyb", "switchgate", "dummygate"]
     y0 = y + FIRST_BELOW + PITCH * (len(p_below) - 1) + 0.5
     p = Row(top, cells, y0, p_left, p_right, "vddh")
     p_rail = p.route(p_below, p_above)
@@ -432,8 +441,9 @@ def main():
     # Both heads of each bent resistor face the rows; the Metal5 sheet above is vss.
     heads_y = array_y0 + 3.0
     tracks = {"env": heads_y - 0.9, "ref": heads_y - 1.4, "hold": heads_y - 1.9,
-              "average": heads_y - 2.4}
-    placements = [("rslow", 6.0, "env", "ref"), ("rshort", -8.4, "env", "hold"),
+              "average": heads_y - 2.4, "envhalf": heads_y - 2.9, "refhalf": heads_y - 3.4}
+    placements = [("rslow", 6.0, "env", "envhalf"), ("rslow", 18.0, "refhalf", "ref"),
+                  ("rshort", -8.4, "env", "hold"),
                   ("rshort", -13.4, "average", "ref")]
     extents = {}
     for cell_name, x0, first, second in placements:
@@ -486,7 +496,7 @@ def main():
     # SPINES AND PORTS
     for net, points in Row.spine_points.items():
         vline(top, METAL3, SPINE_X[net], min(points), max(max(points), min(points) + 1.0))
-    for net in ("vss", "ibias", "ibboost", "enh", "enhb", "ready"):
+    for net in ("vss", "ibias", "ibboost", "enh", "enhb", "ready", "refhold"):
         label(top, METAL3, net, SPINE_X[net], min(Row.spine_points[net]))
 
     write(top, BLOCK)
