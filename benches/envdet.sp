@@ -1,13 +1,17 @@
-dunlink envdet: envelope step of the drawn detector alone for a 20% ASK step at a 1 V tank
+dunlink envdet: envelope step of the drawn detector alone for a 20% ASK step at a 1 V tank, and ref's hold
 
 .param tank_vpk = 1
 .param ten = 0.5u
 .param tready = {ten + 2.5u}
 .param tdown = 6u
 .param tup = 8u
-.param tstop = 10u
-* Every level is read over the last 7 carrier cycles before a step or the end
+.param tlast = 10u
+* Every level is read over the last 7 carrier cycles before a step or tlast
 .param window = 0.516u
+* ref's hold opens for 3 us once the envelope is back at its full level
+.param topen = 10.5u
+.param tclose = {topen + 3u}
+.param tstop = {tclose + 0.6u}
 
 * TANK
 * Ideal differential sources behind the source and load resistances of the startup bench, scaled
@@ -37,9 +41,12 @@ benhb enhb_s 0 v = (1 - v(en) / v(vddl)) * {vddh}
 renhb enhb_s enhb 1k
 bready ready_s 0 v = v(delay) / v(vddl) * {vddh}
 rready ready_s ready 1k
+* refhold as a VDDH level shifter would drive it
+vrefhold refhold_s 0 pwl(0 0 {topen} 0 {topen + 5n} {vddh} {tclose} {vddh} {tclose + 5n} 0)
+rrefhold refhold_s refhold 5k
 
 * DETECTOR, WITH THE TOP'S WIRE LOADS ON ITS OUTPUTS
-xdut tank_p tank_n env ref ibias ibboost ready enh enhb 0 vddh 0 dunlink_envdet
+xdut tank_p tank_n env ref ibias ibboost ready enh enhb refhold vddh 0 dunlink_envdet
 cwire_env env 0 10f
 cwire_ref ref 0 10f
 
@@ -47,20 +54,22 @@ cwire_ref ref 0 10f
 
 .csparam tdown = {tdown}
 .csparam tup = {tup}
-.csparam tstop = {tstop}
+.csparam tlast = {tlast}
 .csparam window = {window}
+.csparam topen = {topen}
+.csparam tclose = {tclose}
 
 .control
-save v(env) v(tank_p) v(tank_n)
+save v(env) v(ref) v(tank_p) v(tank_n)
 run
 let tank = v(tank_p) - v(tank_n)
 let first_from = tdown - window
 let low_from = tup - window
-let last_from = tstop - window
+let last_from = tlast - window
 meas tran tank_max max tank from=$&first_from to=$&tdown
 meas tran high_first avg v(env) from=$&first_from to=$&tdown
 meas tran low avg v(env) from=$&low_from to=$&tup
-meas tran high_last avg v(env) from=$&last_from to=$&tstop
+meas tran high_last avg v(env) from=$&last_from to=$&tlast
 let down_mv = 1e3 * (high_first - low)
 let up_mv = 1e3 * (high_last - low)
 let step_mv = min(down_mv, up_mv)
@@ -68,5 +77,33 @@ echo "tank_measured_vpk = $&tank_max"
 echo "down_mv = $&down_mv"
 echo "up_mv = $&up_mv"
 echo "step_mv = $&step_mv"
+
+* REFERENCE HOLD
+* ref is flat while held, so the opening step is read 0.1 us after the edge, and the drift from
+* there to the closing edge. After closing, ref follows env again, and its line from 0.1 to 0.5 us
+* is taken back to the edge.
+let open_before = topen - 10n
+let open_after = topen + 100n
+let close_before = tclose - 10n
+let close_near = tclose + 100n
+let close_far = tclose + 500n
+let close_from = tclose - window
+meas tran ref_open_before find v(ref) at=$&open_before
+meas tran ref_open_after find v(ref) at=$&open_after
+meas tran ref_close_before find v(ref) at=$&close_before
+meas tran ref_close_near find v(ref) at=$&close_near
+meas tran ref_close_far find v(ref) at=$&close_far
+meas tran env_close avg v(env) from=$&close_from to=$&tclose
+let ref_close_after = ref_close_near - (ref_close_far - ref_close_near) / 4
+let refhold_open_mv = 1e3 * (ref_open_after - ref_open_before)
+let refhold_close_mv = 1e3 * (ref_close_after - ref_close_before)
+let refhold_step_mv = max(abs(refhold_open_mv), abs(refhold_close_mv))
+let refhold_drift_mv = 1e3 * abs(ref_close_before - ref_open_after)
+let refhold_offset_mv = 1e3 * (env_close - ref_close_before)
+echo "refhold_open_mv = $&refhold_open_mv"
+echo "refhold_close_mv = $&refhold_close_mv"
+echo "refhold_step_mv = $&refhold_step_mv"
+echo "refhold_drift_mv = $&refhold_drift_mv"
+echo "refhold_offset_mv = $&refhold_offset_mv"
 .endc
 .end
