@@ -6,7 +6,7 @@ LAYOUTS := $(BLOCKS:%=layout-%)
 RULES := $(BLOCKS:%=rules-%)
 
 .PHONY: all sim install test unit signoff gmid stimulus link clean rules layout layout-png crossings \
-	sweep-depth sweep-ber datasheet logic $(LAYOUTS) $(RULES)
+	sweep-depth sweep-ber datasheet logic gates $(LAYOUTS) $(RULES)
 
 all: unit
 
@@ -45,6 +45,10 @@ link:
 logic:
 	$(PYTHON) benches/logic.py
 	$(PYTHON) benches/flow.py
+
+# The logic's gate netlist on the kit's cells, for the transistor-level benches
+gates:
+	$(PYTHON) tools/gates.py
 
 # Own LU.b and wide-metal spacing, and the kit's antenna deck, on every drawn block
 # (make -j runs the blocks at once, BLOCKS=dunlink_bank names one)

@@ -5,10 +5,11 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 corner. The table keeps each fault that held, the fix we built, and the bench and row that cover it.
 Rows R8 and R9 came from a second reading of the plan and were checked here by simulation or by test.
 Rows R10 to R18 came from a review of the first circuit, rows R19 to R30 from a review of the
-finished specification before the receive path was drawn, and rows R31 to R38 from a review of the
-drawn receive path. "Now" gives the state of the covering rows at tt, ss_cold and ff_hot, in run C of
-the README for rows R1 to R18, in run H for rows R19 to R30 and in run I for rows R31 to R38, where
-R33 gives runs L and M.
+finished specification before the receive path was drawn, rows R31 to R38 from a review of the
+drawn receive path, and rows R39 to R44 from a review of the plan for the frame logic. "Now"
+gives the state of the covering rows at tt, ss_cold and ff_hot, in run C of the README for rows R1
+to R18, in run H for rows R19 to R30, in run I for rows R31 to R38, where R33 gives runs L and M,
+and in run N for rows R39 to R44.
 
 .. list-table::
    :header-rows: 1
@@ -321,3 +322,57 @@ R33 gives runs L and M.
      - ``make sim`` installs the Python packages and builds the layouts before it simulates.
      - ``make sim`` on a fresh clone with an empty HOME
      - done, ``make sim`` on a fresh clone of 7d85e64 with an empty HOME
+   * - R39
+     - The logic on VDDL in power-down. A kit flip-flop leaks 25 nA at ff, 85 C and 1.32 V, so four
+       of them spend the 100 nA of powerdown_current.
+     - high
+     - The logic runs on vddl_sw behind an hv PMOS header in dunlink_domain, emptied while en is
+       low, with NAND isolation of the outputs that leave the macro.
+     - powerdown bench with the domain and the gate netlist on transistors (powerdown_current)
+     - RUN_R39
+   * - R40
+     - The search's trials broke the frame's own word, and the first rise after the idle carrier
+       is weak.
+     - high
+     - The first frame after power-up carries 20 preamble bits. The first rise is not counted,
+       rises 2 to 7 detect, an edge out of time restarts the count, trials run on bits 8, 10, 12
+       and 14, and bits 15 to 19 are left alone.
+     - logic_bench cases with a missing first edge and an edge out of time; the codesearch bench
+       of the whole circuit
+     - RUN_R40
+   * - R41
+     - ref drifts down over the trials, so the search ends two codes high at ff_hot.
+     - medium
+     - The logic's hold opens an hv switch between the two halves of ref's rppd for each trial,
+       with a dummy, through the domain's level shifter to VDDH. The detector is drawn again with
+       the switch, and the top ties its refhold input low until it holds the logic.
+     - the detector bench's refhold_step_mv and refhold_drift_mv; the codesearch bench
+     - RUN_R41
+   * - R42
+     - The bank stayed closed after a word ending in 1, and a first bit put on data before send
+       closed it early.
+     - medium
+     - Direct mode is entered only while send and data are both low and left when send rises, in
+       a kit latch with reset that needs no clock. Otherwise line is low while send is low.
+     - logic_bench cases: send falling mid-bit, a word ending in 1, data high before send rises
+     - RUN_R42
+   * - R43
+     - The switched rail's flip-flops power up at random, and a short en-low leaves the rail up.
+     - high
+     - A power-good reset in dunlink_domain holds reset_b low while en is low or vddl_sw is under
+       about 0.8 of VDDL, a pull-down empties the rail while en is low, and a two-flop synchroniser
+       in the logic releases its reset on clk.
+     - domain bench from the flip-flops' worst states (domain_reset_release,
+       domain_code_after_power_up, domain_line_after_power_up)
+     - RUN_R43
+   * - R44
+     - The clock's wake-up could give a runt pulse, and the logic's current and its edge charge
+       were underestimated.
+     - medium
+     - The PMIC launches send from clk's falling edge, given to the flow as an input delay against
+       that edge, and the clock enable comes from a falling-edge flip-flop. The search's slow
+       counters run from clk divided by 8. vddl_sw carries 10 pF of decap, and 15 uA is budgeted
+       while active.
+     - the flow's timing of the clock gate's enable; domain_droop, domain_logic_send_current,
+       domain_logic_search_current
+     - RUN_R44

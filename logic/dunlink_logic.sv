@@ -19,7 +19,7 @@ module dunlink_logic (
   logic [1:0] reset_sync;
   logic       reset_n;
   logic       start;
-  logic       awake;
+  logic       idle;
   logic       direct;
 
   logic       busy;
@@ -42,26 +42,30 @@ module dunlink_logic (
   logic       clock;
 
   // RESET RELEASE
+  // The first stage samples reset_b, which is high whenever the stage is out of reset, in place of
+  // a constant. The kit's tie cell holds a node that only its own diode defines, and ngspice stalls
+  // on that node while vddl_sw ramps.
   always_ff @(posedge clock or negedge reset_b)
     if (!reset_b)
       reset_sync <= '0;
     else
-      reset_sync <= {reset_sync[0], 1'b1};
+      reset_sync <= {reset_sync[0], reset_b};
 
   assign reset_n = reset_sync[1];
   assign start   = reset_sync[0] && !reset_sync[1];
 
   // CLOCK ENABLE
-  // The enable changes only while clk is low. send is launched from clk's falling edge, and awake
-  // is a falling-edge flip-flop, so the AND gate passes whole clock pulses only. awake stays high
-  // for one more edge after the encoder's last bit, which returns the encoder to idle.
+  // The enable changes only while clk is low. send is launched from clk's falling edge, and idle
+  // is a falling-edge flip-flop, so the AND gate passes whole clock pulses only. idle stays low
+  // for one more edge after the encoder's last bit, which returns the encoder to idle. It resets
+  // low, so that the kit's flip-flop with reset holds it without an inverter and keeps its name.
   always_ff @(negedge clock or negedge reset_b)
     if (!reset_b)
-      awake <= 1'b1;
+      idle <= 1'b0;
     else
-      awake <= !reset_n || busy || encoder_running;
+      idle <= reset_n && !busy && !encoder_running;
 
-  assign clock_enable = send || awake;
+  assign clock_enable = send || !idle;
 
   // CLOCK GATES
   // Both gates are placed as kit cells, so that the flow's constraints can name them. The divided
@@ -117,9 +121,10 @@ module dunlink_logic (
   // A latch with reset, so that direct mode needs no clock. Its gate opens only while send and
   // data are both low, so a falling send with data high cannot set it. The latch is placed as
   // the kit cell because synthesis would build it as a plain latch whose gate and data both
-  // follow send, and that races when send falls.
+  // follow send, and that races when send falls. D is reset_b, high whenever the latch is out of
+  // reset, so that no tie cell is needed.
 `ifdef SYNTHESIS
-  sg13g2_dlhrq_1 direct_latch (.D(1'b1), .GATE(!send && !data), .RESET_B(reset_b && !send), .Q(direct));
+  sg13g2_dlhrq_1 direct_latch (.D(reset_b), .GATE(!send && !data), .RESET_B(reset_b && !send), .Q(direct));
 `else
   always_latch
     if (!reset_b || send)

@@ -131,6 +131,61 @@ The 1:4 pair of the beta multiplier is one common-centroid row (xm2a xm2b xncomp
 
 The external capacitor C2 sets the code-0 tank 2 pF above the value that resonates L2 with the load, 32.08 pF in all, so that the depth rises with the code. The top with the extracted bank adds 0.16 pF across the tank at code 0 (a small-signal run at 13.56 MHz and tt, of which the bank is 0.08 pF), so C2 is 31.92 pF. A user with another detector load or bank parasitics subtracts the top's own code-0 capacitance from 32.08 pF in the same way.
 
+## The frame logic
+
+The frame logic is the specification's later work: an on-chip Manchester encoder for the uplink and a start-up search for the best code. It is one synthesisable SystemVerilog design in `logic/` (top `dunlink_logic`) on the kit's standard cells, hardened through the kit's stock OpenROAD flow, and it runs on a switched rail from `cells/dunlink_domain.spice`. The top cell does not hold the logic and the domain yet, so the whole-circuit benches still drive the drivers from the data and code pins, and the search in the whole circuit is listed in `signoff/pending`.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | carrier clock from the PMIC, 13.56 MHz |
+| reset_b | in | power-good from the switched rail, asynchronous, released by a two-flop synchroniser on clk |
+| send | in | 1 sends data through the encoder; the PMIC launches it from clk's falling edge |
+| data, code[3:0] | in | uplink bit and code from the PMIC |
+| search | in | sampled at the release of reset: 1 searches the code in the first downlink preamble |
+| rx_data | in | the comparator's output, through a two-flop synchroniser |
+| line, code_eff[3:0] | out | to the bit drivers: line high closes the bank at code_eff |
+| bit_clock | out | rises at the start of each encoded bit and falls at its middle |
+| code_used[3:0] | out | the code the drivers use for the uplink |
+| hold | out | high opens the detector's ref switch during a trial |
+
+A bit lasts 54 carrier periods (3.98 us). With send high the encoder samples data at each rise of bit_clock and sends it with the IEEE 802.3 convention of the downlink (a 1 is low then high). A falling send ends the bit at once. line follows data only in direct mode, which is entered while send and data are both low and left when send rises, so a word that ends in 1 leaves the bank open. Direct mode is held in a kit latch with reset (sg13g2_dlhrq_1), placed by hand so that synthesis cannot make it a latch that races when send falls, and it needs no clock. Note that in direct mode a data bit raised before send closes the bank, so a PMIC that sends through the encoder puts its first bit on data with send or after it.
+
+The search runs in the reader's first frame after power-up, which carries 20 preamble bits. The first rise of rx_data is not counted, rises 2 to 7 spaced 54 plus or minus 6 periods detect the preamble, and an edge out of time restarts the count. Four trials of a successive approximation from code 8 then close the code under trial about 1.2 us before the carrier rises on every second bit, read rx_data about 1 us after it, and open the bank again. A trial keeps its bit when rx_data is high, because the receiver then reads the dipped tank as full carrier. Without a preamble within 150 us of the release the search ends and code[3:0] stands, and send is ignored while the search runs.
+
+Nothing is clocked while idle. One AND gate passes clk while send is high or while a falling-edge flip-flop holds the logic awake (reset sequence, search, and one edge after the encoder's last bit), and the search's slow counters run from clk divided by 8 through a second gate.
+
+The command bench `logic` (`benches/logic.py`) compiles the RTL with its testbench `benches/logic_tb.sv` in Icarus and prints the misses of 17 cases: the encoder's line for the frame's word and 31 fixed-seed random words against `benches/manchester.py`'s halves, direct mode and its entry, send falling mid-bit, a word ending in 1, data high before send rises, the search's choice against the model's best code for the tank dips at k = 0.04, 0.08, 0.12 and 0.17 (codes 7, 8, 10 and 13 for the nominal unit), a missing first edge, rises out of time, no preamble, search low and power-up sequences. The same run counts every output that is unknown or floating at any clock edge after reset. The planted fault `tests/faults/logic_trial_code.patch` builds each trial on the previous trial code in place of the accepted result, and logic_bench counts its misses.
+
+### The switched rail
+
+The kit's flip-flops leak too much for the power-down budget (25 nA each at ff, 85 C and 1.32 V), so the logic runs on vddl_sw. `cells/dunlink_domain.spice` holds the rail and everything that must stay on VDDL:
+
+- a 20/0.5 um hv PMOS header from VDDL, whose gate falls through a long NMOS to soften the inrush from VDDL, and a pull-down that empties the rail while en is low
+- 10 pF of cap_cmim decap on vddl_sw, sized from the charge of a clock edge
+- a power-good reset: reset_b is low while en is low or vddl_sw is more than about an lv threshold below VDDL (about 0.8 of VDDL), and a snap device holds it through the rail's ripple once released
+- NAND isolation of bit_clock and code_used[3:0] with reset_b, so those pins stay low while the rail is off or charging
+- the level shifter that takes hold to hold_h on VDDH for the detector's ref switch
+
+Off, the cell draws nothing but leakage, and the power-good detector draws nothing once the rail is up.
+
+### The gate netlist
+
+`tools/gates.py` synthesises `logic/*.sv` with yosys on the kit's typical Liberty (script `tools/gates.ys`) and writes `cells/dunlink_logic_gates.spice`, a subcircuit of the kit's standard cells with each cell's pins in the order of the kit's SPICE file (yosys's own SPICE writer does not fit the kit). Each flip-flop is named after its register, so a bench can set its nodes. The file is generated and committed with its generator, `make gates` remakes it, and `.ci/run` rebuilds it and compares it byte for byte. It holds 224 cells and 2,546 transistors, of which 42 cells are flip-flops and one is a latch. The RTL uses no constant, so synthesis places no tie cell: the kit's tie cell stopped ngspice while the rail rose (`doc/failures/gate-netlist-timestep.md`).
+
+The domain bench (`benches/domain.sp`) starts the flip-flops in their worst states by .ic (the search done at code 15, busy, a trial and hold on, direct mode set), raises en, and checks reset_b's release and, 0.5 us after en, code_used against code[3:0] and line low. It repeats the check after en has been low for 2 us, with code and search changed in between. The powerdown bench holds the domain and the gate netlist beside the top, wired as the top will wire them, so powerdown_current includes their leakage with the rail off. ngspice stops on the gate netlist at the first clock edges once the logic is out of reset, with every integration method, step bound and tolerance that was tried, so both benches hold the clock low. The rows that need a running clock (the rail's droop while sending, the logic's current while sending and searching) and the rx bench with the logic idle are listed in `signoff/pending`.
+
+The command bench `flow` (`benches/flow.py`) runs `flow/run.sh`, the stock flow for ihp-sg13g2 with CORNERS = slow fast, a 5% derate in `flow/constraints.sdc`, the settings that this kit needs (tracks at 0.48 and 0.42 um, CTS clusters of 8, plain fill) and one core. It then runs the kit's KLayout DRC and antenna decks on the flow's GDS, extracts slow and fast parasitics, and times each corner in its own OpenSTA run with only that corner's Liberty. `make logic` runs both benches.
+
+| figure | value | limit |
+|---|---|---|
+| logic.failures, logic.reset_unknowns | 0, 0 | 0 |
+| routing and kit DRC violations | 0 | 0 |
+| antenna violations (flow and kit deck) | 0 | 0 |
+| setup slack, slow / fast | 13.10 / 14.07 ns | at least 0 |
+| hold slack, slow / fast | 0.47 / 0.19 ns | at least 0 |
+| clock-gate enable setup and hold, slow | 21.07 / 0.88 ns | |
+| cells (without fill), area | 313, 4,866 um2 | |
+
 ## Using it
 
 ```
