@@ -90,31 +90,31 @@ chold_h hold_h 0 20f
 .ic v(xlogic.xencoder_first_half.net5)={vdd} v(xlogic.xencoder_first_half.net2)=0 v(xlogic.xencoder_first_half.net4)={vdd} v(xlogic.xencoder_first_half.net6)=0
 .ic v(xlogic.xidle.net5)={vdd} v(xlogic.xidle.net2)=0 v(xlogic.xidle.net4)={vdd} v(xlogic.xidle.net6)=0
 .ic v(xlogic.xdirect.qint)={vdd} v(xlogic.xdirect.qint_b)=0
-* Every other flip-flop starts with Q low. Without a state for each, the operating point did not
+* Every other flip-flop is guided to Q low. Without a guess for each, the operating point did not
 * converge at ss_cold and fell back to one with the rail empty.
-.ic v(xlogic.x388.net5)=0 v(xlogic.x388.net2)={vdd} v(xlogic.x388.net4)=0 v(xlogic.x388.net6)={vdd}
-.ic v(xlogic.x389.net5)=0 v(xlogic.x389.net2)={vdd} v(xlogic.x389.net4)=0 v(xlogic.x389.net6)={vdd}
-.ic v(xlogic.x390.net5)=0 v(xlogic.x390.net2)={vdd} v(xlogic.x390.net4)=0 v(xlogic.x390.net6)={vdd}
-.ic v(xlogic.xcode_search_divider0.net5)=0 v(xlogic.xcode_search_divider0.net2)={vdd} v(xlogic.xcode_search_divider0.net4)=0 v(xlogic.xcode_search_divider0.net6)={vdd}
-.ic v(xlogic.xcode_search_divider1.net5)=0 v(xlogic.xcode_search_divider1.net2)={vdd} v(xlogic.xcode_search_divider1.net4)=0 v(xlogic.xcode_search_divider1.net6)={vdd}
-.ic v(xlogic.xcode_search_divider2.net5)=0 v(xlogic.xcode_search_divider2.net2)={vdd} v(xlogic.xcode_search_divider2.net4)=0 v(xlogic.xcode_search_divider2.net6)={vdd}
-.ic v(xlogic.xcode_search_interval0.net5)=0 v(xlogic.xcode_search_interval0.net2)={vdd} v(xlogic.xcode_search_interval0.net4)=0 v(xlogic.xcode_search_interval0.net6)={vdd}
-.ic v(xlogic.xcode_search_interval1.net5)=0 v(xlogic.xcode_search_interval1.net2)={vdd} v(xlogic.xcode_search_interval1.net4)=0 v(xlogic.xcode_search_interval1.net6)={vdd}
-.ic v(xlogic.xcode_search_interval2.net5)=0 v(xlogic.xcode_search_interval2.net2)={vdd} v(xlogic.xcode_search_interval2.net4)=0 v(xlogic.xcode_search_interval2.net6)={vdd}
-.ic v(xlogic.xcode_search_interval3.net5)=0 v(xlogic.xcode_search_interval3.net2)={vdd} v(xlogic.xcode_search_interval3.net4)=0 v(xlogic.xcode_search_interval3.net6)={vdd}
-.ic v(xlogic.xcode_search_interval4.net5)=0 v(xlogic.xcode_search_interval4.net2)={vdd} v(xlogic.xcode_search_interval4.net4)=0 v(xlogic.xcode_search_interval4.net6)={vdd}
-.ic v(xlogic.xcode_search_interval5.net5)=0 v(xlogic.xcode_search_interval5.net2)={vdd} v(xlogic.xcode_search_interval5.net4)=0 v(xlogic.xcode_search_interval5.net6)={vdd}
-.ic v(xlogic.xcode_search_rises0.net5)=0 v(xlogic.xcode_search_rises0.net2)={vdd} v(xlogic.xcode_search_rises0.net4)=0 v(xlogic.xcode_search_rises0.net6)={vdd}
-.ic v(xlogic.xcode_search_rises1.net5)=0 v(xlogic.xcode_search_rises1.net2)={vdd} v(xlogic.xcode_search_rises1.net4)=0 v(xlogic.xcode_search_rises1.net6)={vdd}
-.ic v(xlogic.xcode_search_rises2.net5)=0 v(xlogic.xcode_search_rises2.net2)={vdd} v(xlogic.xcode_search_rises2.net4)=0 v(xlogic.xcode_search_rises2.net6)={vdd}
-.ic v(xlogic.xcode_search_ticks0.net5)=0 v(xlogic.xcode_search_ticks0.net2)={vdd} v(xlogic.xcode_search_ticks0.net4)=0 v(xlogic.xcode_search_ticks0.net6)={vdd}
-.ic v(xlogic.xcode_search_ticks1.net5)=0 v(xlogic.xcode_search_ticks1.net2)={vdd} v(xlogic.xcode_search_ticks1.net4)=0 v(xlogic.xcode_search_ticks1.net6)={vdd}
-.ic v(xlogic.xcode_search_ticks2.net5)=0 v(xlogic.xcode_search_ticks2.net2)={vdd} v(xlogic.xcode_search_ticks2.net4)=0 v(xlogic.xcode_search_ticks2.net6)={vdd}
-.ic v(xlogic.xcode_search_ticks3.net5)=0 v(xlogic.xcode_search_ticks3.net2)={vdd} v(xlogic.xcode_search_ticks3.net4)=0 v(xlogic.xcode_search_ticks3.net6)={vdd}
-.ic v(xlogic.xcode_search_ticks4.net5)=0 v(xlogic.xcode_search_ticks4.net2)={vdd} v(xlogic.xcode_search_ticks4.net4)=0 v(xlogic.xcode_search_ticks4.net6)={vdd}
-.ic v(xlogic.xcode_search_ticks5.net5)=0 v(xlogic.xcode_search_ticks5.net2)={vdd} v(xlogic.xcode_search_ticks5.net4)=0 v(xlogic.xcode_search_ticks5.net6)={vdd}
-.ic v(xlogic.xcode_search_ticks6.net5)=0 v(xlogic.xcode_search_ticks6.net2)={vdd} v(xlogic.xcode_search_ticks6.net4)=0 v(xlogic.xcode_search_ticks6.net6)={vdd}
-.ic v(xlogic.xcode_search_ticks7.net5)=0 v(xlogic.xcode_search_ticks7.net2)={vdd} v(xlogic.xcode_search_ticks7.net4)=0 v(xlogic.xcode_search_ticks7.net6)={vdd}
+.nodeset v(xlogic.x388.net5)=0 v(xlogic.x388.net2)={vdd} v(xlogic.x388.net4)=0 v(xlogic.x388.net6)={vdd}
+.nodeset v(xlogic.x389.net5)=0 v(xlogic.x389.net2)={vdd} v(xlogic.x389.net4)=0 v(xlogic.x389.net6)={vdd}
+.nodeset v(xlogic.x390.net5)=0 v(xlogic.x390.net2)={vdd} v(xlogic.x390.net4)=0 v(xlogic.x390.net6)={vdd}
+.nodeset v(xlogic.xcode_search_divider0.net5)=0 v(xlogic.xcode_search_divider0.net2)={vdd} v(xlogic.xcode_search_divider0.net4)=0 v(xlogic.xcode_search_divider0.net6)={vdd}
+.nodeset v(xlogic.xcode_search_divider1.net5)=0 v(xlogic.xcode_search_divider1.net2)={vdd} v(xlogic.xcode_search_divider1.net4)=0 v(xlogic.xcode_search_divider1.net6)={vdd}
+.nodeset v(xlogic.xcode_search_divider2.net5)=0 v(xlogic.xcode_search_divider2.net2)={vdd} v(xlogic.xcode_search_divider2.net4)=0 v(xlogic.xcode_search_divider2.net6)={vdd}
+.nodeset v(xlogic.xcode_search_interval0.net5)=0 v(xlogic.xcode_search_interval0.net2)={vdd} v(xlogic.xcode_search_interval0.net4)=0 v(xlogic.xcode_search_interval0.net6)={vdd}
+.nodeset v(xlogic.xcode_search_interval1.net5)=0 v(xlogic.xcode_search_interval1.net2)={vdd} v(xlogic.xcode_search_interval1.net4)=0 v(xlogic.xcode_search_interval1.net6)={vdd}
+.nodeset v(xlogic.xcode_search_interval2.net5)=0 v(xlogic.xcode_search_interval2.net2)={vdd} v(xlogic.xcode_search_interval2.net4)=0 v(xlogic.xcode_search_interval2.net6)={vdd}
+.nodeset v(xlogic.xcode_search_interval3.net5)=0 v(xlogic.xcode_search_interval3.net2)={vdd} v(xlogic.xcode_search_interval3.net4)=0 v(xlogic.xcode_search_interval3.net6)={vdd}
+.nodeset v(xlogic.xcode_search_interval4.net5)=0 v(xlogic.xcode_search_interval4.net2)={vdd} v(xlogic.xcode_search_interval4.net4)=0 v(xlogic.xcode_search_interval4.net6)={vdd}
+.nodeset v(xlogic.xcode_search_interval5.net5)=0 v(xlogic.xcode_search_interval5.net2)={vdd} v(xlogic.xcode_search_interval5.net4)=0 v(xlogic.xcode_search_interval5.net6)={vdd}
+.nodeset v(xlogic.xcode_search_rises0.net5)=0 v(xlogic.xcode_search_rises0.net2)={vdd} v(xlogic.xcode_search_rises0.net4)=0 v(xlogic.xcode_search_rises0.net6)={vdd}
+.nodeset v(xlogic.xcode_search_rises1.net5)=0 v(xlogic.xcode_search_rises1.net2)={vdd} v(xlogic.xcode_search_rises1.net4)=0 v(xlogic.xcode_search_rises1.net6)={vdd}
+.nodeset v(xlogic.xcode_search_rises2.net5)=0 v(xlogic.xcode_search_rises2.net2)={vdd} v(xlogic.xcode_search_rises2.net4)=0 v(xlogic.xcode_search_rises2.net6)={vdd}
+.nodeset v(xlogic.xcode_search_ticks0.net5)=0 v(xlogic.xcode_search_ticks0.net2)={vdd} v(xlogic.xcode_search_ticks0.net4)=0 v(xlogic.xcode_search_ticks0.net6)={vdd}
+.nodeset v(xlogic.xcode_search_ticks1.net5)=0 v(xlogic.xcode_search_ticks1.net2)={vdd} v(xlogic.xcode_search_ticks1.net4)=0 v(xlogic.xcode_search_ticks1.net6)={vdd}
+.nodeset v(xlogic.xcode_search_ticks2.net5)=0 v(xlogic.xcode_search_ticks2.net2)={vdd} v(xlogic.xcode_search_ticks2.net4)=0 v(xlogic.xcode_search_ticks2.net6)={vdd}
+.nodeset v(xlogic.xcode_search_ticks3.net5)=0 v(xlogic.xcode_search_ticks3.net2)={vdd} v(xlogic.xcode_search_ticks3.net4)=0 v(xlogic.xcode_search_ticks3.net6)={vdd}
+.nodeset v(xlogic.xcode_search_ticks4.net5)=0 v(xlogic.xcode_search_ticks4.net2)={vdd} v(xlogic.xcode_search_ticks4.net4)=0 v(xlogic.xcode_search_ticks4.net6)={vdd}
+.nodeset v(xlogic.xcode_search_ticks5.net5)=0 v(xlogic.xcode_search_ticks5.net2)={vdd} v(xlogic.xcode_search_ticks5.net4)=0 v(xlogic.xcode_search_ticks5.net6)={vdd}
+.nodeset v(xlogic.xcode_search_ticks6.net5)=0 v(xlogic.xcode_search_ticks6.net2)={vdd} v(xlogic.xcode_search_ticks6.net4)=0 v(xlogic.xcode_search_ticks6.net6)={vdd}
+.nodeset v(xlogic.xcode_search_ticks7.net5)=0 v(xlogic.xcode_search_ticks7.net2)={vdd} v(xlogic.xcode_search_ticks7.net4)=0 v(xlogic.xcode_search_ticks7.net6)={vdd}
 
 * STEP BOUNDS
 * The rail's rise from zero stops ngspice with "timestep too small" near 0.42 V at steps of a few

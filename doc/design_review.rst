@@ -329,7 +329,7 @@ and in run N for rows R39 to R44.
      - The logic runs on vddl_sw behind an hv PMOS header in dunlink_domain, emptied while en is
        low, with NAND isolation of the outputs that leave the macro.
      - powerdown bench with the domain and the gate netlist on transistors (powerdown_current)
-     - RUN_R39
+     - met in run N: 2.00 to 2.77 nA at 85 C and both supplies high
    * - R40
      - The search's trials broke the frame's own word, and the first rise after the idle carrier
        is weak.
@@ -339,7 +339,7 @@ and in run N for rows R39 to R44.
        and 14, and bits 15 to 19 are left alone.
      - logic_bench cases with a missing first edge and an edge out of time; the codesearch bench
        of the whole circuit
-     - RUN_R40
+     - logic_bench met in run N; the codesearch bench is not built (code_search in signoff/pending)
    * - R41
      - ref drifts down over the trials, so the search ends two codes high at ff_hot.
      - medium
@@ -355,7 +355,7 @@ and in run N for rows R39 to R44.
      - Direct mode is entered only while send and data are both low and left when send rises, in
        a kit latch with reset that needs no clock. Otherwise line is low while send is low.
      - logic_bench cases: send falling mid-bit, a word ending in 1, data high before send rises
-     - RUN_R42
+     - met in run N: no failure of logic_bench
    * - R43
      - The switched rail's flip-flops power up at random, and a short en-low leaves the rail up.
      - high
@@ -364,7 +364,7 @@ and in run N for rows R39 to R44.
        in the logic releases its reset on clk.
      - domain bench from the flip-flops' worst states (domain_reset_release,
        domain_code_after_power_up, domain_line_after_power_up)
-     - RUN_R43
+     - met in run N with clk held low: reset_b released 0.08 to 0.22 us after en, code_used and line right at both power-ups at every corner
    * - R44
      - The clock's wake-up could give a runt pulse, and the logic's current and its edge charge
        were underestimated.
@@ -375,4 +375,4 @@ and in run N for rows R39 to R44.
        while active.
      - the flow's timing of the clock gate's enable; domain_droop, domain_logic_send_current,
        domain_logic_search_current
-     - RUN_R44
+     - the enable's setup and hold slack 21.07 and 0.87 ns at the slow corner in run N; the droop and current rows not measured (signoff/pending)

@@ -174,17 +174,17 @@ Off, the cell draws nothing but leakage, and the power-good detector draws nothi
 
 The domain bench (`benches/domain.sp`) starts the flip-flops in their worst states by .ic (the search done at code 15, busy, a trial and hold on, direct mode set), raises en, and checks reset_b's release and, 0.5 us after en, code_used against code[3:0] and line low. It repeats the check after en has been low for 2 us, with code and search changed in between. The powerdown bench holds the domain and the gate netlist beside the top, wired as the top will wire them, so powerdown_current includes their leakage with the rail off. ngspice stops on the gate netlist at the first clock edges once the logic is out of reset, with every integration method, step bound and tolerance that was tried, so both benches hold the clock low. The rows that need a running clock (the rail's droop while sending, the logic's current while sending and searching) and the rx bench with the logic idle are listed in `signoff/pending`.
 
-The command bench `flow` (`benches/flow.py`) runs `flow/run.sh`, the stock flow for ihp-sg13g2 with CORNERS = slow fast, a 5% derate in `flow/constraints.sdc`, the settings that this kit needs (tracks at 0.48 and 0.42 um, CTS clusters of 8, plain fill) and one core. It then runs the kit's KLayout DRC and antenna decks on the flow's GDS, extracts slow and fast parasitics, and times each corner in its own OpenSTA run with only that corner's Liberty. `make logic` runs both benches.
+The command bench `flow` (`benches/flow.py`) runs `flow/run.sh`, the stock flow for ihp-sg13g2 with CORNERS = slow fast, a 5% derate in `flow/constraints.sdc`, the settings that this kit needs (tracks at 0.48 and 0.42 um, CTS clusters of 8, plain fill) and one core. It then runs the kit's KLayout DRC and antenna decks on the flow's GDS, extracts slow and fast parasitics, and times each corner in its own OpenSTA run with only that corner's Liberty. `make logic` runs both benches. The figures below are from run N.
 
 | figure | value | limit |
 |---|---|---|
 | logic.failures, logic.reset_unknowns | 0, 0 | 0 |
 | routing and kit DRC violations | 0 | 0 |
 | antenna violations (flow and kit deck) | 0 | 0 |
-| setup slack, slow / fast | 13.10 / 14.07 ns | at least 0 |
-| hold slack, slow / fast | 0.47 / 0.19 ns | at least 0 |
-| clock-gate enable setup and hold, slow | 21.07 / 0.88 ns | |
-| cells (without fill), area | 313, 4,866 um2 | |
+| setup slack, slow / fast | 13.22 / 14.11 ns | at least 0 |
+| hold slack, slow / fast | 0.48 / 0.20 ns | at least 0 |
+| clock-gate enable setup and hold, slow | 21.07 / 0.87 ns | |
+| cells (without fill), area | 292, 4,723 um2 | |
 
 ## Using it
 

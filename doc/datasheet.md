@@ -191,10 +191,27 @@ The model_ber bench refers the detector's and the comparator's .noise spectra to
 
 The rate underflows to 0 in floating point, so the bench prints it in decades as well. A margin of about 45 sigma at ff_hot means that the slicer's errors come from the offset and hysteresis budget and from interference, never from thermal noise. The comparator's noise is taken just past its rising trip point, where its output can only be high, because the rebuilt comparator has no balance point between its trips.
 
+## Frame logic
+
+The frame logic (a Manchester encoder for the uplink and a start-up search for the best code, `logic/`) is built and hardened, but the top does not hold it yet, so none of the rows above runs through it. It runs on vddl_sw, a rail switched from VDDL by `cells/dunlink_domain.spice`, which also holds the power-good reset, the isolation of the outputs that leave the macro and the level shifter of hold. The figures below are from run N.
+
+| figure | value |
+|---|---|
+| logic on the kit's cells, after synthesis | 224 cells, 2,546 transistors, 42 flip-flops and one latch |
+| logic through the stock flow, without fill | 292 cells, 4,723 um2 |
+| setup slack, slow / fast corner | 13.22 / 14.11 ns |
+| hold slack, slow / fast corner | 0.48 / 0.20 ns |
+| reset_b released after en | 0.08 us (ff_hot) to 0.22 us (ss_cold) |
+| code_used and line 0.5 us after en, from the worst states and after 2 us of en low | equal to code[3:0] and low at every corner |
+| powerdown_current with the domain and the logic on transistors, at 85 C and both supplies high | 2.00 nA (ss_cold) to 2.77 nA (ff_hot) |
+
+A bit lasts 54 carrier periods. With send high, the encoder samples data at each rise of bit_clock, and the PMIC launches send from clk's falling edge. The first frame after power-up carries 20 preamble bits for the search. The search's figures in the whole circuit, the timing of bit_clock against the tank, and the logic's current while idle, sending and searching are not measured yet (signoff/pending).
+
 ## What is not covered
 
 - No ESD structures are in the block. The tank pins are meant to sit behind the PMIC's own protection.
 - No periodic noise analysis, so the detector's noise while it conducts in the carrier's peaks is estimated from its quiescent operating point.
 - The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI, and every block met its limits there (`doc/crossings.md`).
 - The crossings were run before the receive path was drawn, and the comparator bench was run there again after the comparator was rebuilt.
-- CI took 142 CPU-minutes in runs L and M against the project's aim of 120 (ci_time, in signoff/pending).
+- CI took CI_CPU CPU-minutes in run N against the project's aim of 120 (ci_time, in signoff/pending).
+- ngspice stops at the clock edges of the logic's gate netlist once it is out of reset, so no bench runs the logic on transistors with a running clock (doc/failures/gate-netlist-timestep.md).
