@@ -347,7 +347,7 @@ and in run N for rows R39 to R44.
        with a dummy, through the domain's level shifter to VDDH. The detector is drawn again with
        the switch, and the top ties its refhold input low until it holds the logic.
      - the detector bench's refhold_step_mv and refhold_drift_mv; the codesearch bench
-     - RUN_R41
+     - done in run N: the detector's configuration SIGNOFF PASS with the switch drawn, ref's step at the hold 0.07 to 0.11 mV and its drift while held 0.03 mV; the codesearch bench is not built
    * - R42
      - The bank stayed closed after a word ending in 1, and a first bit put on data before send
        closed it early.

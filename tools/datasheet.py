@@ -95,7 +95,9 @@ def source(row, data):
         parts.append(f"extracted {short(extracted)}")
     if schematic:
         parts.append(f"schematic {short(schematic)}")
-    kind = "model" if "command" in bench and name.startswith("model") else "transistors"
+    kind = "transistors"
+    if "command" in bench:
+        kind = {"logic": "RTL in Icarus", "flow": "stock flow and OpenSTA"}.get(name, "model")
     return "; ".join([kind] + parts)
 
 

@@ -19,25 +19,25 @@ Every block is a hand-written SPICE subcircuit in `cells/`, sized from the gm/ID
 
 ## Results
 
-The figures below come from run L, `bash .ci/run` on a clean clone of commit 12448e7 with an empty HOME and nothing else running. `signoff/dunlink.toml` and all five block configurations end SIGNOFF PASS, every bench of the top holds all five blocks extracted, and every planted fault is caught. The full table, with each row's figure at each corner, its margin and the netlists it comes from, is in `doc/datasheet.md`, together with the main curves, the pins, the frame timing and the devices chosen. The smallest margins are these:
+The figures below come from run N, `bash .ci/run` on a clean clone of commit d68795c with an empty HOME and nothing else running. All five block configurations end SIGNOFF PASS, and `signoff/dunlink.toml` ends SIGNOFF OPEN: every row is met but the three rows of the switched rail that need a running clock on the logic's gate netlist (see The frame logic), which are not measured and stand in `signoff/pending`. Every bench of the top holds all five blocks extracted, and every planted fault is caught. The full table, with each row's figure at each corner, its margin and the netlists it comes from, is in `doc/datasheet.md`, together with the main curves, the pins, the frame timing and the devices chosen. The smallest margins are these:
 
 | row | worst figure (corner) | limit | margin | netlists |
 |---|---|---|---|---|
 | rx_current_margin (project) | 9.67 uA (tt) | at most 10 uA | 0.33 uA | all five blocks extracted |
-| envelope_step_margin (project) | 55.85 mV (ff_hot, 1 V tank) | at least 55 mV | 0.85 mV | all five blocks extracted |
-| envelope_step | 55.85 mV (ff_hot, 1 V tank) | at least 50 mV | 5.85 mV | all five blocks extracted |
-| envdet_step (detector alone) | 57.96 mV (ff_hot) | at least 50 mV | 7.96 mV | extracted detector |
+| envelope_step_margin (project) | 55.79 mV (ff_hot, 1 V tank) | at least 55 mV | 0.79 mV | all five blocks extracted |
+| envelope_step | 55.79 mV (ff_hot, 1 V tank) | at least 50 mV | 5.79 mV | all five blocks extracted |
+| envdet_step (detector alone) | 57.94 mV (ff_hot) | at least 50 mV | 7.94 mV | extracted detector |
 | open_drain_low_uplink (project) | -0.219 V (ff_hot) | at least -0.3 V | 0.081 V | all five blocks extracted |
-| latency_margin (project) | 0.343 us (ss_cold, 1 V tank) | at most 0.45 us | 0.107 us | all five blocks extracted |
+| latency_margin (project) | 0.340 us (ss_cold, 1 V tank) | at most 0.45 us | 0.110 us | all five blocks extracted |
 | uplink_step | 6.50 % (ff_hot) | at least 5 % | 1.50 % | all five blocks extracted |
 | main_step | 6.66 % (ff_hot) | at least 5 % | 1.66 % | all five blocks extracted |
 | lsdrv_rise (driver alone) | 452 ns (ss_cold) | at most 500 ns | 48 ns | extracted driver |
 | comparator_hysteresis_static (project) | 8.15 mV (ss_cold, 1 V tank level) | 4 to 25 mV | 4.15 mV | extracted comparator and reference |
 | comparator_hysteresis_low (project) | 8.22 mV (tt, mean less three sigma of 30 samples) | at least 4 mV | 4.22 mV | extracted comparator and reference |
 | comparator_delay (project) | 92.2 ns (ss_cold) | at most 120 ns | 27.8 ns | extracted comparator and reference |
-| enable_time | 1.94 us (ss_cold) | at most 5 us | 3.06 us | extracted receive path |
+| enable_time_margin (project) | 3.88 us (ff_hot) | at most 4.5 us | 0.62 us | extracted receive path |
 
-The comparator's hysteresis is now static: its trip points come from DC sweeps in both directions, and it reads 8.15 to 10.95 mV over the corners at the ref levels of both a 1 V and a 3 V tank, with the rising trip 2.6 to 3.9 mV above zero. The DC current into its inputs is at most 7 pA (ff_hot). The receive path draws 9.67 uA at tt, of which the rx bench gives 3.27 uA to the reference, 1.09 uA to the detector, 5.31 uA to the comparator and 2 nA to the drivers, against 32.5 uA in run H. The stretch rows are met: enable_time_goal (2 us) with 1.94 us at ss_cold, and model_ber_goal, now measured at every corner, with a bit-error estimate below 1e-450.
+The comparator's hysteresis is now static: its trip points come from DC sweeps in both directions, and it reads 8.15 to 10.95 mV over the corners at the ref levels of both a 1 V and a 3 V tank, with the rising trip 2.6 to 3.9 mV above zero. The DC current into its inputs is at most 7 pA (ff_hot). The receive path draws 9.67 uA at tt, of which the rx bench gives 3.27 uA to the reference, 1.09 uA to the detector, 5.31 uA to the comparator and 2 nA to the drivers, against 32.5 uA in run H. The stretch row model_ber_goal is met at every corner, with a bit-error estimate below 1e-450. The stretch row enable_time_goal (2 us) is missed at ff_hot with 3.88 us, where run L gave 1.54 us. The detector was drawn again with its ref switch between runs L and N, and the other corners moved by less than 0.11 us (1.68 us at tt, 1.88 us at ss_cold). The cause is not found yet, and the miss stands in `signoff/pending`. powerdown_current now holds the switched rail and the logic's gate netlist, 2.00 to 2.77 nA.
 
 The crossings of the specification's ranges were run once outside CI, before the receive path was drawn, and the comparator bench was run there again after the comparator was rebuilt. Both are recorded in `doc/crossings.md`.
 
@@ -54,11 +54,11 @@ The crossings of the specification's ranges were run once outside CI, before the
 
 The bank, the four bit drivers, the detector, the comparator and the reference are drawn, each block by one short gdstk script in `layout/` from the kit's PCells (`layout/devices.py`, `layout/pcell.py`). `make layout` builds them into `build/gds/` (no GDS is committed), `make layout-png` remakes the pictures below, and `make rules` runs the project's own measurement of LU.b and of the wide-metal spacing rule (`layout/rules.py`) and the kit's antenna deck (`layout/antenna.py`) on each. Every bench of `signoff/dunlink.toml` that holds a drawn block simulates it extracted with its wiring capacitance, and each block also has a configuration of its own with one row on the block alone and a planted fault that changes its layout and schematic alike.
 
-| block | size | area | own row, worst figure in run L |
+| block | size | area | own row, worst figure in run N |
 |---|---|---|---|
 | dunlink_bank | 290.3 x 175.6 um | 50,978 um2 | bank_step 6.54 % (ff_hot), at least 5 % |
 | dunlink_lsdrv (one a bit) | 60.4 x 53.7 um | 3,243 um2 | lsdrv_rise 452 ns (ss_cold), at most 500 ns |
-| dunlink_envdet | 100.2 x 162.1 um | 16,242 um2 | envdet_step 57.96 mV (ff_hot), at least 50 mV |
+| dunlink_envdet | 101.0 x 167.6 um | 16,924 um2 | envdet_step 57.94 mV (ff_hot), at least 50 mV |
 | dunlink_comp | 60.2 x 86.7 um | 5,219 um2 | comp_hysteresis 9.85 mV (ff_hot), at most 25 mV |
 | dunlink_bias | 78.6 x 23.4 um | 1,842 um2 | bias_settle 0.77 us (ss_cold), at most 5 us |
 
@@ -195,7 +195,7 @@ make test    # the whole of CI: installs, rebuilds the generated files, signs of
 
 `make sim` installs the Python packages of `requirements.txt`, builds the drawn blocks' GDS and then runs the system bench at tt, because the bench simulates the drawn blocks extracted and a fresh clone holds no GDS. On a fresh clone of commit 7d85e64 with an empty HOME it took 12.1 minutes (11.7 CPU-minutes of user time), most of it the system bench on one core, with a few short comparator runs sharing the machine. It ends with every row of the system bench met at tt, and no bit errors either way. The layouts are built one after another, and `make -j sim` builds them at once.
 
-`make test` runs `bash .ci/run`, which builds the drawn blocks and runs the rule checks on them side by side, then signs off every configuration in `signoff/` that is not a limits file at the same time (the top on every core, each block configuration on one), prints each log whole in a fixed order, and runs the unit tests. Each planted fault rebuilds only the block its patch touches, and each block draws its PCells in one KLayout run. Run M, the last, on a clean clone of commit 1948b7c (which adds documents, bench comments and a layout script change that draws identical GDS to the commit of run L), took 22.3 minutes on 8 cores and 142 CPU-minutes (user time, 8,515 s, and 62 s of system time), with nothing else on the machine, and every figure equal to run L's. That meets the 30-minute aim and misses the 120 CPU-minutes. Run L took 22.6 minutes and the same CPU time. The three runs before it (I, J and K, of commits aead2d1, dbefe5f and 51d928c) took 28.6 to 31.0 minutes and 162 to 180 CPU-minutes for the same work, before the uplink and supply benches moved to the trapezoidal rule and the PCells to one KLayout run a block. On 2 cores CI would take about 75 minutes, inside its 120. In run L the 19 downlink runs of 137 us took about 58 CPU-minutes, the startup bench 24 and the system bench 23, and a profile of the downlink deck puts 72 % of the time in the kit's PSP model, of which every bench of the top holds 253 transistors, so ci_time stays in `signoff/pending`. `doc/ci-time.md` shows that no step or solver change moved a figure by more than a tenth of its margin, and records what was tried and left. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink, system and supply benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
+`make test` runs `bash .ci/run`, which builds the drawn blocks and runs the rule checks on them side by side, then signs off every configuration in `signoff/` that is not a limits file at the same time (the top on every core, each block configuration on one), prints each log whole in a fixed order, and runs the unit tests. Each planted fault rebuilds only the block its patch touches, and each block draws its PCells in one KLayout run. Run N, the last, on a clean clone of commit d68795c, took 38.2 minutes on 8 cores and 227 CPU-minutes (user time, 13,642 s, and 93 s of system time), with nothing else on the machine. That misses both the 30-minute aim and the 120 CPU-minutes, so ci_time stays in `signoff/pending`. Run M (commit 1948b7c, before the frame logic) took 22.3 minutes and 142 CPU-minutes. Most of the rise is the logic's gate netlist on transistors: 2,546 more of the kit's PSP devices in the domain bench (about 23 CPU-minutes over its three corners) and in the powerdown bench (about 27, where it took a few before), in runs of the same decks outside CI. The domain bench is the last in `signoff/dunlink.toml`, so its three runs start when the machine is already draining. On 2 cores CI would take about 115 minutes, at the edge of its 120. In run L the 19 downlink runs of 137 us took about 58 CPU-minutes, the startup bench 24 and the system bench 23, and a profile of the downlink deck puts 72 % of the time in the kit's PSP model. `doc/ci-time.md` shows that no step or solver change moved a figure by more than a tenth of its margin, and records what was tried and left. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink, system and supply benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make gates` remakes the logic's gate netlist, `make logic` runs the logic's Icarus bench and the flow, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
 
 The project needs:
 
