@@ -37,7 +37,7 @@ The figures below come from run N, `bash .ci/run` on a clean clone of commit d68
 | comparator_delay (project) | 92.2 ns (ss_cold) | at most 120 ns | 27.8 ns | extracted comparator and reference |
 | enable_time_margin (project) | 3.88 us (ff_hot) | at most 4.5 us | 0.62 us | extracted receive path |
 
-The comparator's hysteresis is now static: its trip points come from DC sweeps in both directions, and it reads 8.15 to 10.95 mV over the corners at the ref levels of both a 1 V and a 3 V tank, with the rising trip 2.6 to 3.9 mV above zero. The DC current into its inputs is at most 7 pA (ff_hot). The receive path draws 9.67 uA at tt, of which the rx bench gives 3.27 uA to the reference, 1.09 uA to the detector, 5.31 uA to the comparator and 2 nA to the drivers, against 32.5 uA in run H. The stretch row model_ber_goal is met at every corner, with a bit-error estimate below 1e-450. The stretch row enable_time_goal (2 us) is missed at ff_hot with 3.88 us, where run L gave 1.54 us. The detector was drawn again with its ref switch between runs L and N, and the other corners moved by less than 0.11 us (1.68 us at tt, 1.88 us at ss_cold). The cause is not found yet, and the miss stands in `signoff/pending`. powerdown_current now holds the switched rail and the logic's gate netlist, 2.00 to 2.77 nA.
+The comparator's hysteresis is now static: its trip points come from DC sweeps in both directions, and it reads 8.15 to 10.95 mV over the corners at the ref levels of both a 1 V and a 3 V tank, with the rising trip 2.6 to 3.9 mV above zero. The DC current into its inputs is at most 7 pA (ff_hot). The receive path draws 9.67 uA at tt, of which the rx bench gives 3.27 uA to the reference, 1.09 uA to the detector, 5.31 uA to the comparator and 2 nA to the drivers, against 32.5 uA in run H. The stretch row model_ber_goal is met at every corner, with a bit-error estimate below 1e-450. The stretch row enable_time_goal (2 us) is missed at ff_hot with 3.88 us, where run L gave 1.54 us. The detector was drawn again with its ref switch between runs L and N, and the other corners moved by less than 0.11 us (1.68 us at tt, 1.88 us at ss_cold). In one shift of the keying, ready rises inside a dip and ref is released about 45 mV below the idle envelope, so the next dip is followed 35 ns late (`doc/failures/enable-time-ff-hot.md`). The fix is open, and the miss stands in `signoff/pending`. powerdown_current now holds the switched rail and the logic's gate netlist, 2.00 to 2.77 nA.
 
 The crossings of the specification's ranges were run once outside CI, before the receive path was drawn, and the comparator bench was run there again after the comparator was rebuilt. Both are recorded in `doc/crossings.md`.
 
