@@ -286,12 +286,12 @@ def main():
         if not sources:
             raise GateError("no SystemVerilog source: logic/*.sv is empty")
         netlist = synthesise(sources, args.work.resolve())
-        text, counts, transistors = convert(netlist, kit_cells(KIT_SPICE.read_text()),
-                                            pin_directions((args.work / "stdcell.lib").read_text()), sources)
+        kit = kit_cells(KIT_SPICE.read_text())
+        text, counts, transistors = convert(netlist, kit, pin_directions((args.work / "stdcell.lib").read_text()),
+                                            sources)
     except GateError as error:
         sys.exit(f"gates: {error}")
     args.out.write_text(text)
-    kit = kit_cells(KIT_SPICE.read_text())
     storage = sum(count for cell, count in counts.items() if STORAGE_PINS & set(kit[cell][0]))
     print(f"gates: {sum(counts.values())} cells ({storage} flip-flops and latches), {transistors} transistors, "
           f"written to {args.out}")
