@@ -1,6 +1,6 @@
 # ngspice stops on the logic's gate netlist
 
-The frame logic's gate netlist (224 kit cells, 2,546 transistors on the kit's PSP model) stopped every transistor-level run that powered it up with "timestep too small", in the domain and rx benches at tt. Two separate causes were found.
+The frame logic's gate netlist (224 kit cells, 2,546 transistors on the kit's PSP model) stopped every transistor-level run that powered it up with "timestep too small", in the domain and rx benches at tt. Two separate causes were found. The runs below are scratch runs at tt, `signoff sim` of the benches or ngspice on copies of the decks it wrote, between commits b10c573 and a4fca14.
 
 ## The rail's rise from zero
 
@@ -19,6 +19,14 @@ With the logic out of reset, the first clock edges stopped ngspice, with the sup
 - KLU and the sparse solver, the inputs driven through 1 kohm or 1 ohm, a pulse clock and a smooth tanh clock
 
 A chain of 20 kit flip-flops with a running clock stops under gear as well, and it passes under the trapezoidal rule and backward Euler. The whole netlist stops under every setting above.
+
+## The operating point at ss_cold
+
+With the worst states set by .ic on 19 flip-flops, the domain bench's operating point failed at ss_cold in gmin and source stepping, and ngspice fell back to a transient operating point that drops the .ic, so the run started with the rail empty and no flip-flop in its worst state (code_errors 10). The other 23 flip-flops are now guided to Q low by .nodeset, and the operating point converges at every corner (run N).
+
+## The powerdown bench's en-low
+
+Moving en's fall in the powerdown bench from 15 us to 6 us, to save time, stopped ngspice at en's fall at ss_cold and ff_hot, and 6.02 us passed. The deck keeps 15 us, which passes at every corner in run N.
 
 ## What the benches do now
 
