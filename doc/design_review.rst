@@ -6,10 +6,11 @@ corner. The table keeps each fault that held, the fix we built, and the bench an
 Rows R8 and R9 came from a second reading of the plan and were checked here by simulation or by test.
 Rows R10 to R18 came from a review of the first circuit, rows R19 to R30 from a review of the
 finished specification before the receive path was drawn, rows R31 to R38 from a review of the
-drawn receive path, and rows R39 to R44 from a review of the plan for the frame logic. "Now"
+drawn receive path, rows R39 to R44 from a review of the plan for the frame logic, and row R45
+from a reading of the detector's gates against the benches' gate-voltage loops. "Now"
 gives the state of the covering rows at tt, ss_cold and ff_hot, in run C of the README for rows R1
 to R18, in run H for rows R19 to R30, in run I for rows R31 to R38, where R33 gives runs L and M,
-and in run N for rows R39 to R44.
+and in run N for rows R39 to R44; the state of R45 comes from no run.
 
 .. list-table::
    :header-rows: 1
@@ -376,3 +377,10 @@ and in run N for rows R39 to R44.
      - the flow's timing of the clock gate's enable; domain_droop, domain_logic_send_current,
        domain_logic_search_current
      - the enable's setup and hold slack 21.07 and 0.87 ns at the slow corner in run N; the droop and current rows not measured (signoff/pending)
+   * - R45
+     - In power-down and pre-charge the detector's boost-gate switches hold VDDH on their gate
+       while their channel follows a divider node below ground.
+     - high
+     - open
+     - none
+     - over the kit's 3.3 V rating with a 3 V carrier

@@ -61,7 +61,7 @@ Manchester coding follows IEEE 802.3 (a 1 rises at mid-bit) in both directions a
 ## Devices and supplies
 
 - **hv devices throughout.** Every transistor is sg13_hv_nmos or sg13_hv_pmos, the VDDL gating and shifter inputs included. At 1.08 V they switch with about 0.3 V of overdrive, and they leak about a hundred times less than lv devices at 85 C, so power-down reads 2.2 nA at 85 C and the top of both supplies.
-- **VDDH above the gate rating.** The kit rates the hv gate at 3.3 V at 27 C, from L = 0.6 um for the NMOS and 0.5 um for the PMOS, while VDDH reaches 3.6 V. The drivers therefore run from a rail one threshold below VDDH, which is also the level that the switch gates approach on their 1 us tail. The uplink bench prints gate_high_v, the lowest gate voltage of the code-8 switches while the step is read, and gate_end_v at the end of that window: 1.78 and 2.19 V at tt, 1.33 and 1.74 V at ss_cold, and 2.27 and 2.64 V at ff_hot. The gates are still rising through the window, so the step is read at a higher Ron than the rail level would give. A closed switch keeps its gate-drain voltage inside the rating while its drain swings below ground. Every bench that switches the bank reads the largest gate-source and gate-drain voltage of every hv device, and the worst is 2.92 V (ff_hot).
+- **VDDH above the gate rating.** The kit rates the hv gate at 3.3 V at 27 C, from L = 0.6 um for the NMOS and 0.5 um for the PMOS, while VDDH reaches 3.6 V. The drivers therefore run from a rail one threshold below VDDH, which is also the level that the switch gates approach on their 1 us tail. The uplink bench prints gate_high_v, the lowest gate voltage of the code-8 switches while the step is read, and gate_end_v at the end of that window: 1.78 and 2.19 V at tt, 1.33 and 1.74 V at ss_cold, and 2.27 and 2.64 V at ff_hot. The gates are still rising through the window, so the step is read at a higher Ron than the rail level would give. A closed switch keeps its gate-drain voltage inside the rating while its drain swings below ground. The uplink and system benches read the gate-source and gate-drain voltage of the four drivers' devices and of the bank switches, and the worst is 2.92 V (ff_hot); no bench reads the other hv devices. Those on VDDH in the reference, the detector and the comparator hold the full VDDH across their gate, 3.6 V at the top of the range. While en is low and through the pre-charge, the detector's boost-gate switches (xmbgate_p and xmbgate_n) hold their gate at VDDH while their channel follows a divider node below ground, so with a 3 V carrier they fail the kit's 3.3 V gate rating.
 - **Open switches.** An open drain swings with its tank node through the unit cap, about the charge left when the switch opened. The gate edge network holds each opening switch in the channel for about 1 us, so the drain clamps near ground while the tank recovers. An open drain then peaks at 2.89 V (ss_cold), under the 3.3 V rating, and never falls below -0.22 V (ff_hot), so no drain junction injects into the substrate.
 - **Switch size.** Each switch is 6 um wide in two fingers at L = 0.6 um, sized for 425 ohm at 2.05 V of gate, the rail level at ss_cold when the drivers were sized. The model bench reads 384 ohm closed at tt. Against the 19.4 kohm of the 0.606 pF unit at 13.56 MHz that keeps a closed unit's Q near 50. In the model at k = 0.17, with the unit that the model bench read at tt, the closed switches cost 0.7 points of efficiency at code 8 and 1.2 at code 15 against ideal switches, and none at code 0. The open switch adds 8.5 fF from drain to ground, so an open unit is 8.4 fF across its node, and code 0 hardly loads the tank. A wider switch would lower Ron further but add to the gate line, which the edge network must slow.
 - **cap_cmim** is used for the bank units, the detector's coupling dividers, the hold and filter caps, the driver rail decaps and the gate line caps. It has the best matching and the lowest parasitic to substrate of the kit's capacitors, and the bank's step rests on its ratio.
