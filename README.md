@@ -195,7 +195,7 @@ make test    # the whole of CI: installs, rebuilds the generated files, signs of
 
 `make sim` installs the Python packages of `requirements.txt`, builds the drawn blocks' GDS and then runs the system bench at tt, because the bench simulates the drawn blocks extracted and a fresh clone holds no GDS. On a fresh clone of commit 7d85e64 with an empty HOME it took 12.1 minutes (11.7 CPU-minutes of user time), most of it the system bench on one core, with a few short comparator runs sharing the machine. It ends with every row of the system bench met at tt, and no bit errors either way. The layouts are built one after another, and `make -j sim` builds them at once.
 
-`make test` runs `bash .ci/run`, which builds the drawn blocks and runs the rule checks on them side by side, then signs off every configuration in `signoff/` that is not a limits file at the same time (the top on every core, each block configuration on one), prints each log whole in a fixed order, and runs the unit tests. Each planted fault rebuilds only the block its patch touches, and each block draws its PCells in one KLayout run. Run N, the last, on a clean clone of commit d68795c, took 38.2 minutes on 8 cores and 227 CPU-minutes (user time, 13,642 s, and 93 s of system time), with nothing else on the machine. That misses both the 30-minute aim and the 120 CPU-minutes, so ci_time stays in `signoff/pending`. Run M (commit 1948b7c, before the frame logic) took 22.3 minutes and 142 CPU-minutes. Most of the rise is the logic's gate netlist on transistors: 2,546 more of the kit's PSP devices in the domain bench (about 23 CPU-minutes over its three corners) and in the powerdown bench (about 27, where it took a few before), in runs of the same decks outside CI. In run N the domain bench's three runs started 23 minutes in, after the downlink's 19 runs and the other benches. On 2 cores CI would take about 115 minutes, at the edge of its 120. In run L the 19 downlink runs of 137 us took about 58 CPU-minutes, the startup bench 24 and the system bench 23, and a profile of the downlink deck puts 72 % of the time in the kit's PSP model. `doc/ci-time.md` shows that no step or solver change moved a figure by more than a tenth of its margin, and records what was tried and left. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink, system and supply benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make gates` remakes the logic's gate netlist, `make logic` runs the logic's Icarus bench and the flow, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
+`make test` runs `bash .ci/run`, which builds the drawn blocks and runs the rule checks on them side by side, then signs off every configuration in `signoff/` that is not a limits file at the same time (the top on every core, each block configuration on one), prints each log whole in a fixed order, and runs the unit tests. Each planted fault rebuilds only the block its patch touches, and each block draws its PCells in one KLayout run. Run O, the last, on a clean clone of commit ddbe97b, took 35.0 minutes on 8 cores and 214 CPU-minutes (user time, 12,850 s, and 85 s of system time), with nothing else on the machine; its sign-off ends as run N's did, and run N (commit d68795c) took 38.2 minutes and 227 CPU-minutes. That misses both the 30-minute aim and the 120 CPU-minutes, so ci_time stays in `signoff/pending`. Run M (commit 1948b7c, before the frame logic) took 22.3 minutes and 142 CPU-minutes. Most of the rise is the logic's gate netlist on transistors: 2,546 more of the kit's PSP devices in the domain bench (about 23 CPU-minutes over its three corners) and in the powerdown bench (about 27, where it took a few before), in runs of the same decks outside CI. In run N the domain bench's three runs started 23 minutes in, after the downlink's 19 runs and the other benches. On 2 cores run O's 214 CPU-minutes alone take 107 minutes, at the edge of CI's 120. In run L the 19 downlink runs of 137 us took about 58 CPU-minutes, the startup bench 24 and the system bench 23, and a profile of the downlink deck puts 72 % of the time in the kit's PSP model. `doc/ci-time.md` shows that no step or solver change moved a figure by more than a tenth of its margin, and records what was tried and left. The downlink, system, uplink, supply and startup benches use the KLU solver, the downlink, system and supply benches at reltol 1e-3, and the bench comments record what each change moved. `make layout`, `make layout-png` and `make rules` build, picture and measure the drawn blocks, `make crossings` runs the shortest bench of each block at the crossings of the ranges (about an hour, outside CI), `make sweep-depth` and `make sweep-ber` run the long sweeps, `make datasheet RUN=...` remakes the datasheet's rows and plots from a signoff run in build/signoff, `make gmid` remakes the gm/ID tables, `make gates` remakes the logic's gate netlist, `make logic` runs the logic's Icarus bench and the flow, `make link` prints the link figures that the benches use, and `make unit` runs the unit tests alone.
 
 The project needs:
 

@@ -227,6 +227,6 @@ A bit lasts 54 carrier periods. With send high, the encoder samples data at each
 - No periodic noise analysis, so the detector's noise while it conducts in the carrier's peaks is estimated from its quiescent operating point.
 - The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI, and every block met its limits there (`doc/crossings.md`).
 - The crossings were run before the receive path was drawn, and the comparator bench was run there again after the comparator was rebuilt.
-- CI took 38.2 minutes and 227 CPU-minutes in run N against the project's aims of 30 minutes and 120 CPU-minutes (ci_time, in signoff/pending).
+- CI took 35.0 minutes and 214 CPU-minutes in run O (a clean clone of commit ddbe97b) against the project's aims of 30 minutes and 120 CPU-minutes (ci_time, in signoff/pending).
 - The stretch row enable_time_goal is missed at ff_hot (3.88 us) since the detector was drawn again with its ref switch: in one shift of the keying ready rises inside a dip, and ref is released about 45 mV below the idle envelope (doc/failures/enable-time-ff-hot.md).
 - ngspice stops at the clock edges of the logic's gate netlist once it is out of reset, so no bench runs the logic on transistors with a running clock (doc/failures/gate-netlist-timestep.md).
